@@ -1,0 +1,123 @@
+int2 loop gain at the balanced operating point
+.include spice/loop_values.spice
+.include spice/integrator2.spice
+
+vdd vdd 0 {vdd}
+xbias ibias1 ibias2 ibias3 vdd 0 bias
+xvcm vdd vcmo 0 vcm
+
+* input at the first integrator's output level through 100 Ohm; the control block balances it
+vcmin cmin 0 {vdd/2}
+vinp inps cmin 0
+rinp inps inp 100
+vinm inms cmin 0
+rinm inms inm 100
+
+* the opamp has a supply source of its own, so that its current can be read
+vddota vddota 0 {vdd}
+xint2 inp inm outp outm fbp fbm cm1s cm1c cm2s cm2c vcmo ibias2 vddota 0 integrator2
+
+* loop breaks: differential at the outputs, one at each cmfb pair
+vprobep fbp outp dc 0 ac 0
+vprobem fbm outm dc 0 ac 0
+iprobep 0 fbp dc 0 ac 0
+iprobem 0 fbm dc 0 ac 0
+vprobe1 cm1c cm1s dc 0 ac 0
+iprobe1 0 cm1c dc 0 ac 0
+vprobe2 cm2c cm2s dc 0 ac 0
+iprobe2 0 cm2c dc 0 ac 0
+
+* next stage: Rff2 of the summer, crossed, ending on its virtual grounds at vdd/2
+vterm term 0 {vdd/2}
+xrff2p1 outp rff2p1 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2p2 rff2p1 rff2p2 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2p3 rff2p2 rff2p3 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2p4 rff2p3 term 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2m1 outm rff2m1 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2m2 rff2m1 rff2m2 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2m3 rff2m2 rff2m3 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2m4 rff2m3 term 0 rppd w={res_w} l={rff2_l} m=1 b=0
+
+.control
+save v(outp) v(outm) v(inps) v(inms) v(xint2.vgp) v(xint2.vgm) v(fbp) v(fbm) v(cm1s) v(cm1c) v(cm2s) v(cm2c)
++ i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota)
++ @n.xint2.xota.xm1p.nsg13_lv_nmos[vds]
++ @n.xint2.xota.xm1p.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm1m.nsg13_lv_nmos[vds]
++ @n.xint2.xota.xm1m.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xmt.nsg13_lv_nmos[vds]
++ @n.xint2.xota.xmt.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm7p.nsg13_lv_nmos[vds]
++ @n.xint2.xota.xm7p.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm7m.nsg13_lv_nmos[vds]
++ @n.xint2.xota.xm7m.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm8p.nsg13_lv_pmos[vds]
++ @n.xint2.xota.xm8p.nsg13_lv_pmos[vdss]
++ @n.xint2.xota.xm8m.nsg13_lv_pmos[vds]
++ @n.xint2.xota.xm8m.nsg13_lv_pmos[vdss]
+
+* the integrator has no dc feedback, so find the input offset that balances it
+dc vinp -5m 5m 20u
+let vod = v(outp) - v(outm)
+meas dc inp_balance when vod=0
+set balance = $&inp_balance
+alter vinp = $balance
+op
+let in_offset_mv = 1000 * (v(inps) - v(inms))
+let out_offset_mv = 1000 * (v(outp) - v(outm))
+let out_cm_v = (v(outp) + v(outm)) / 2
+let m1p = @n.xint2.xota.xm1p.nsg13_lv_nmos[vds] - @n.xint2.xota.xm1p.nsg13_lv_nmos[vdss]
+let m1m = @n.xint2.xota.xm1m.nsg13_lv_nmos[vds] - @n.xint2.xota.xm1m.nsg13_lv_nmos[vdss]
+let pair_sat_margin_mv = 500 * (m1p + m1m - abs(m1p - m1m))
+let tail_sat_margin_mv = 1000 * (@n.xint2.xota.xmt.nsg13_lv_nmos[vds] - @n.xint2.xota.xmt.nsg13_lv_nmos[vdss])
+let balanced = abs(out_offset_mv) lt 20 & pair_sat_margin_mv gt 0 & tail_sat_margin_mv gt 0
+let ota_supply_ua = -1e6 * i(vddota)
+print in_offset_mv out_offset_mv out_cm_v balanced pair_sat_margin_mv tail_sat_margin_mv ota_supply_ua
+if balanced eq 0
+  echo Error: integrator2 output off balance
+end
+
+* return ratios, two injections a loop (Tian)
+alter @vprobep[acmag] = 1
+alter @vprobem[acmag] = 1
+alter @vprobem[acphase] = 180
+ac dec 20 1 1g
+let va = v(outp) - v(outm)
+let vb = v(fbp) - v(fbm)
+let vi = v(xint2.vgp) - v(xint2.vgm)
+wrdata loop_dm_v.txt va vb vi
+alter @vprobep[acmag] = 0
+alter @vprobem[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iprobem[acmag] = 1
+alter @iprobem[acphase] = 180
+ac dec 20 1 1g
+let is = -(i(vprobep) - i(vprobem)) / 2
+wrdata loop_dm_i.txt is
+alter @iprobep[acmag] = 0
+alter @iprobem[acmag] = 0
+
+alter @vprobe1[acmag] = 1
+ac dec 20 1 1g
+let va = v(cm1s)
+let vb = v(cm1c)
+wrdata loop_cm1_v.txt va vb
+alter @vprobe1[acmag] = 0
+alter @iprobe1[acmag] = 1
+ac dec 20 1 1g
+let is = -i(vprobe1)
+wrdata loop_cm1_i.txt is
+alter @iprobe1[acmag] = 0
+
+alter @vprobe2[acmag] = 1
+ac dec 20 1 1g
+let va = v(cm2s)
+let vb = v(cm2c)
+wrdata loop_cm2_v.txt va vb
+alter @vprobe2[acmag] = 0
+alter @iprobe2[acmag] = 1
+ac dec 20 1 1g
+let is = -i(vprobe2)
+wrdata loop_cm2_i.txt is
+.endc
+.end

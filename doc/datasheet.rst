@@ -1,0 +1,63 @@
+nitdsm datasheet
+================
+
+nitdsm is a second-order continuous-time delta-sigma modulator for IHP SG13G2 (sg13_lv devices). It converts a 24 kHz band at a 3.072 MHz clock into a 3-bit code stream, for a decimation filter that follows it off the block.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vrefp, vrefn
+     - reference input
+     - 0.7 V and 0.1 V, from a low-impedance source. They carry the DAC and ladder current.
+   * - inp, inm
+     - analog input
+     - differential input, full scale ±0.6 V around 0.4 V. The input resistors (100 kOhm per side) load the source.
+   * - clk
+     - digital input
+     - 3.072 MHz, 50% duty. The input is sampled on the rising edge.
+   * - rst_n
+     - digital input
+     - active low. It resets the DWA pointer and the test-mode window.
+   * - test_mode
+     - digital input
+     - freezes the DWA rotation for the unit-weight test
+   * - code[2:0]
+     - digital output
+     - the number of comparators above their threshold, registered on the falling edge of clk
+
+Operation
+---------
+
+The input is integrated against the seven-element DAC, and a second integrator and the summing amplifier shape the quantization noise away from the signal band. The code is the ones count of the seven comparators, so a bubble in the thermometer code costs one level at most. The mean of the code over a long record is 3.5 (1 + vin_fs) for a DC input of vin_fs x 0.6 V differential.
+
+The DAC elements are rotated by data-weighted averaging. Each clock selects as many elements as the code, starting at the pointer, and the pointer advances by the code modulo 7. While rst_n is low the pointer stays at element 0 and the DAC still follows the quantizer, so the loop never opens.
+
+The code and the DAC selection are registered on the falling edge of clk. The loop is designed for that half clock of excess delay, which the feed-in capacitor Cx compensates.
+
+Test mode
+---------
+
+A rising test_mode restarts the pointer at element 0, and the pointer then advances by one element every 2^17 clocks (42.7 ms). Within a window with the pointer at p, code c uses elements p to p + c - 1 (mod 7).
+
+The unit weights are measured as follows.
+
+1. Apply a DC input near +FS/4, raise test_mode and wait for the first window boundary.
+2. Record the histogram of the code in each of seven windows. The mean DAC output of a window is a known linear combination of the seven unit weights, and it equals the input.
+3. Repeat at a DC input near -FS/4, so that the integrator's offset drops out of the difference.
+4. Solve the fourteen equations for the seven weights by least squares.
+
+Units match to about 0.03%, and one count in a window of 2^17 clocks is worth about 0.003% of a unit, so the windows must not be shortened on the tester.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3). The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 24 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - serious
+     - Resetting X and Y while the coupling plates float leaves each capacitor at rail minus tap, so every comparator repeats its last decision and the loop opens.
+     - The plates sit on the ladder taps (LT) while LR resets X and Y. LR falls before LT, and LC rises after LT.
+     - comparator_offset ramps up and down and prints both trip points and their difference (hysteresis_mv). modulator_dc at every corner.
+   * - DR2
+     - serious
+     - CMFB loops closed inside the opamp cannot be opened by a probe at the outputs, so no common-mode margin can be measured.
+     - Each CMFB loop has a sense and a control port, joined one level up.
+     - int1_loop, int2_loop and summer_loop print a crossover and margin for every CM loop, and a loop with no unity crossing fails the run (tests/test_smallsignal.py).
+   * - DR3
+     - serious
+     - No resting DAC state is balanced, so at 0 V input the ota_p output rails and .noise linearises a saturated amplifier.
+     - The INT1 benches apply the input that balances count 4 (+85.7 mV differential) and fail when the output is off balance.
+     - int1_noise and int1_loop print the output balance and fail outside it.
+   * - DR4
+     - serious
+     - Reading FS as 1.2 V differential applies full scale at vin_fs = 0.5.
+     - FS is ±0.6 V differential, so vin_fs = 0.5 gives +0.300 V differential.
+     - tests/test_measure.py checks 0.5 and -0.5. modulator_dc prints applied_input_v.
+   * - DR5
+     - serious
+     - The summer's slow closed loop leaves 11 to 32% of the Cx step unsettled at the sample, so the loop sees close to a full clock of delay.
+     - The summer gets its own crossover target, and the script fits it as a closed loop with its 1/β and Cx.
+     - summer_loop prints the residual of the Cx step at T/2. tests/test_loopfilter.py prints H∞ and the peak of y at half GBW.
+   * - DR6
+     - serious (estimated)
+     - Minimum-length switches are off near mid-rail at 1.08 V, slow and cold, so X and Y do not follow y.
+     - Switches that pass nodes near VDD/2 are long-channel devices.
+     - comparator_offset prints the settled X - Y at the end of LC, at the slow corner in CI.
+   * - DR7
+     - serious if wired as drawn
+     - With every stage inverting, an uncrossed x2 path gives l2 < 0 and the loop latches.
+     - Rff2 is connected crossed and the DAC's p ends land on the virtual ground fed by inm. The script derives each sign from the connections.
+     - tests/test_loopfilter.py checks the signs of k0, l1 and l2 from the generated loop. modulator_dc.
+   * - DR8
+     - minor
+     - At RC -19% and -1 dBFS, y reaches 1.87 Vpp, within 0.07 V of the rails at 1.08 V.
+     - The ladder has end resistors that shrink the thresholds to 0.8, and Rf is scaled by 0.8, so y shrinks with them (R3).
+     - The script prints the swings it sets. summer_loop and int1_loop print their output saturation margins.
+   * - DR9
+     - minor
+     - The rppd temperature coefficient takes the RC product to -19.8% and +23.5%.
+     - The script checks RC 0.80 and 1.24.
+     - tests/test_loopfilter.py at 0.80 and 1.24.
+   * - DR10
+     - minor
+     - The rppd ends put about 1.3 pF on each INT1 virtual ground, and each DAC resistor has about 44 ns of distributed delay.
+     - The script models the virtual-ground capacitance, and each DAC resistor is 8 series segments.
+     - int1_loop prints β. The INT1 model of the script against that bench's closed-loop response is open (signoff/pending).
+   * - DR11
+     - minor
+     - At RC +21% the SQNR at -2 dBFS falls to about 86 dB, leaving 4.4 dB of margin.
+     - The noise budget carries quantization noise at both RC corners.
+     - The model's SQNR print at the slow corner is open (signoff/pending).
+   * - DR12
+     - minor
+     - The first CI time table added to 34 minutes.
+     - Faults aim at short benches, and measured times replace the estimates.
+     - The README gives the measured times of the CI run.
+   * - DR13
+     - minor
+     - At the extreme taps X and Y move about VDD/2 ± 0.7 V when LC connects.
+     - The comparator keeps X and Y inside the rails or shows the leakage harmless.
+     - comparator_offset prints the peak of X and Y at an extreme tap.
+   * - DR14
+     - serious (estimated)
+     - A floating C2MOS output leaks past the bridge threshold before the logic reads it at 162.8 ns.
+     - The hold stage is a C2MOS latch that drives the bit until Ld rises again.
+     - comparator_offset at the fast corner prints the hold node at 162.8 ns and its margin to VDD/2.
+   * - DR15
+     - serious
+     - With GBW fixed while RC moves, H∞ reaches about 22 at the RC corners.
+     - Constant-gm bias on rppd and cap_cmim Miller capacitors make GBW x RC track. The script crosses RC 0.80 to 1.24 with the GBW x RC products ±30%.
+     - tests/test_loopfilter.py over that grid prints H∞, pole radius and state peaks.
+   * - DR16
+     - serious against the test mode
+     - 1,024-clock windows cannot resolve 0.03% unit mismatch.
+     - Windows of 2^17 clocks, a parameter of the logic, and a histogram of the code in each window.
+     - The test-mode model run and the logic bench with a short window are open (signoff/pending).
+   * - R1
+     - serious
+     - With Cx open the loop oscillates, and a bounded oscillation still averages to the right mean code, so mean_code and model_agreement pass.
+     - modulator_dc also computes the spread (standard deviation) of the code over the same 256 clocks and fails when it differs from the behavioural loop's by more than 0.3 codes.
+     - modulator_dc prints code_spread and behavioural_spread. The same comparison against the real-number model is open with the model (signoff/pending).
+   * - R2
+     - serious
+     - The model would take opamp figures from the corner runs but keep the loop's RC values, driver delay and line delay nominal, so the 78 dB row would never see the RC spread.
+     - The model, when built, takes every loop resistor and capacitor, the driver delay and the DAC line delay from block runs at the same corner.
+     - Open with the model (signoff/pending).
+   * - R3
+     - serious
+     - Scaling x1 or x2 cannot shrink y, whose size is set by the ladder thresholds.
+     - The ladder has end resistors of 1.75 segments that shrink the thresholds to 0.8, and the script scales Rf by the same factor.
+     - The script prints the swings it sets. comparator_offset runs on the ladder with its end resistors.

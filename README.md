@@ -1,0 +1,64 @@
+# nitdsm
+
+nitdsm is a second-order continuous-time delta-sigma ADC for IHP SG13G2 (sg13_lv devices). It digitizes a 24 kHz band at a 3.072 MHz clock (OSR 64) with a 3-bit flash quantizer and a seven-element resistive DAC, from a 1.08 to 1.32 V supply over -40 to 125 C. The references Vrefp = 0.7 V and Vrefn = 0.1 V and the clock come from outside, so full scale is ±0.6 V differential around 0.4 V.
+
+The loop filter is CIFF. An active-RC first integrator with rppd input and DAC resistors and cap_cmim capacitors feeds a second integrator and a summing amplifier. Excess loop delay is compensated by the feed-in capacitor Cx from the first integrator's output into the summing node, so no second DAC is needed. The opamps are two-stage Miller designs with a class-AB output and continuous-time common-mode feedback on both stages (PMOS input pair in the first integrator, NMOS pair in the others). The quantizer is seven capacitively coupled latch comparators with a reset phase and a C2MOS hold, fed from an rppd ladder, with no preamplifier. The logic (ones count, data-weighted averaging and the test mode) is synthesisable SystemVerilog and runs beside the transistors in ngspice through d_cosim and Verilator.
+
+## Block diagram
+
+```
+ inp/inm ─Rin─┬────────┐ x1       ┌─R2──┐ x2        ┌─Rff1─┐
+              │ INT1   ├────┬─────┤INT2 ├────┬─Rff2─┤ SUM  ├── y ──> 7 comparators ──> therm[6:0]
+ DAC units ─Ru┤ ota_p  │    │     │ota_n│    │ (x)  │ ota_n│        ladder taps,         │
+ (7 pairs)    │ C1     │    └─Cx──┴─────┴────┼─────>│ Rf   │        clockgen phases      │
+              └────────┘                     │      └──────┘                             v
+        ^                                                                    logic (d_cosim)
+        └──────────── dac_switch x 7 <──────────── sel[6:0] <──────────────  ones count, DWA
+                                                                             └─> code[2:0]
+ bias (constant gm on rppd) ─> ibias1..3 ;  vcm (rppd divider) ─> VCMO
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the machine's EDA image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+
+Set-up, and the main job (the whole modulator on transistors at the typical corner, DC input at +FS/2):
+
+    python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
+    make modulator
+
+The tests (pytest, then `signoff run` on each configuration in signoff/, then the open items):
+
+    make check
+
+`bash .ci/run` does both set-up and tests in a fresh clone.
+
+| Target | What it does |
+|---|---|
+| `make netlists` | netlists the xschem leaf cells into build/xschem |
+| `make logic` | builds the logic into build/logic/nitdsm_cosim.so with Verilator (ngspice vlnggen) |
+| `make loop` | runs the loop-filter script, which rewrites spice/loop_values.spice |
+| `make test` | the pytest tests |
+| `make modulator` | modulator_dc at the typical corner |
+| `make check` | tests, sign-off and the open items |
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells with symbols: ota_p, ota_n, comparator, ladder, dac_switch, clockgen, bias, vcm |
+| spice/ | the levels above: integrator1, integrator2, summer, quantizer, dac, modulator, and the generated loop_values.spice |
+| rtl/ | the logic and its d_cosim wrapper |
+| python/nitdsm/ | the loop-filter script and the measurement code |
+| benches/ | ngspice decks of the block benches |
+| signoff/ | the sign-off configuration, its locked limits and the open items |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
+| doc/ | the datasheet, the design review and the design failures |
+
+## Packages
+
+The Python tools run in a virtual environment with numpy, scipy, control, matplotlib and pytest at the versions in requirements.txt, all from PyPI.

@@ -4,7 +4,7 @@ comparator offset at the mid tap
 
 .param tclk=325.52n tfirst=20n
 
-* supply, references and clock from the bench
+* supply, references and clock from the bench, each pin with its pad capacitance
 vdd vdd 0 {vdd}
 vrp refps 0 0.7
 rrp refps vrefp 100
@@ -14,14 +14,16 @@ rrn refns vrefn 100
 crn vrefn 0 10p
 vclk clks 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 100
+cclk clk 0 1p
 
-* y from the summing amplifier's closed-loop output resistance, with its wire
+* y from the summing amplifier's closed-loop output resistance, with its wire and the inputs of the
+* six comparators that this bench leaves out
 vyp yps 0 dc {vdd/2}
 vym yms 0 dc {vdd/2}
 ryp yps yp 1k
 rym yms ym 1k
-xwyp yp 0 cparasitic c=50f
-xwym ym 0 cparasitic c=50f
+xwyp yp 0 cparasitic c=150f
+xwym ym 0 cparasitic c=150f
 
 xclock clk phlc phlcb phlt phltb phl phlb phld phldb phlr phlrb clkout vdd 0 clockgen
 xladder vrefp vrefn t1 t3 t5 t7 t9 t11 t13 ladder

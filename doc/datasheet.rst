@@ -20,7 +20,7 @@ Pins
      - 0.7 V and 0.1 V, from a low-impedance source. They carry the DAC and ladder current.
    * - inp, inm
      - analog input
-     - differential input, full scale ±0.6 V around 0.4 V. The input resistors (100 kOhm per side) load the source.
+     - differential input, full scale ±0.6 V around 0.4 V. The input resistors (50 kOhm per side) load the source.
    * - clk
      - digital input
      - 3.072 MHz, 50% duty. The input is sampled on the rising edge.

@@ -16,7 +16,7 @@ xc2p vgm fbp cap_cmim w={c2_w} l={c2_w} m=1
 xc2m vgp fbm cap_cmim w={c2_w} l={c2_w} m=1
 
 * across the virtual grounds: halves the feedback factor, so the loop crosses below the opamp's lead zero
-xcvg vgp vgm cap_cmim w=49u l=49u m=1
+xcvg vgp vgm cap_cmim w={cvg_w} l={cvg_w} m=1
 
 * wire loads until the block is drawn
 xcvgp vgp vss cparasitic c=20f

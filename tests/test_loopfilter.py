@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 from dataclasses import replace
@@ -6,10 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nitdsm import kit, loopfilter
+from nitdsm import kit, loopfilter, smallsignal
+from nitdsm.smallsignal import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = ROOT / "spice" / "loop_values.spice"
+CASES = ROOT / "tests" / "cases" / "loopfilter"
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +59,7 @@ def test_pulse_responses_of_the_unit_integrators():
 def test_signs_of_the_generated_loop(design):
     coefficients = loopfilter.equivalent_coefficients(loopfilter.build(design))
     print(f"equivalent coefficients: {coefficients}")
-    ideal = loopfilter.ideal_coefficients()
+    ideal = loopfilter.ideal_coefficients(loopfilter.design_ntf())
     for name in ("k0", "l1", "l2"):
         assert coefficients[name] > 0
         assert coefficients[name] == pytest.approx(ideal[name], rel=0.15)
@@ -126,9 +129,13 @@ def test_a_garbled_design_fails(design, make):
 
 
 @pytest.mark.parametrize("make", [
-    lambda: loopfilter.Opamp(float("inf"), 60.0, 0.0),
-    lambda: loopfilter.Opamp(8e6, "60", 0.0),
-    lambda: loopfilter.Opamp(-8e6, 60.0, 0.0),
+    lambda: loopfilter.Opamp(60.0, float("inf"), 1.0, 0.0),
+    lambda: loopfilter.Opamp("60", 8e6, 1.0, 0.0),
+    lambda: loopfilter.Opamp(60.0, -8e6, 1.0, 0.0),
+    lambda: loopfilter.Opamp(60.0, 8e6, 1.0, 0.0, delay=-5e-9),
+    lambda: loopfilter.Opamp(60.0, 8e6, 1.0, 0.0, lead=1.0),
+    lambda: loopfilter.Figures(60.0, 8e6, 2e6, 70.0, 1.5),
+    lambda: loopfilter.Figures(60.0, 8e6, float("nan"), 70.0, 0.4),
     lambda: loopfilter.Conditions(rc=0.0),
     lambda: loopfilter.Conditions(product=float("nan")),
     lambda: loopfilter.Conditions(driver_delay=200e-9).delay,
@@ -168,13 +175,14 @@ def test_missing_kit_files_fail(tmp_path, monkeypatch):
         kit.models_folder()
 
 
-def test_a_garbled_command_line_fails():
+def test_a_garbled_command_line_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
-        loopfilter.main(["--gbw-int1", "fast"])
+        loopfilter.main(["--driver-delay", "fast"])
     assert stop.value.code == 2
     with pytest.raises(SystemExit) as stop:
-        loopfilter.main(["--gbw-summer", "-17"])
+        loopfilter.main(["--driver-delay", "400"])
     assert stop.value.code == 2
+    assert loopfilter.main(["--figures", str(tmp_path / "missing")]) == 1
 
 
 def test_a_garbled_include_fails(tmp_path):
@@ -187,11 +195,141 @@ def test_a_garbled_include_fails(tmp_path):
         loopfilter.read_include(path)
 
 
+# opamps from the loop benches
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+@pytest.mark.parametrize("stage", ["int1", "int2", "summer"])
+def test_the_opamp_model_gives_back_its_bench(corner, stage):
+    opamps = loopfilter.measured_opamps(corner)
+    measured = loopfilter.MEASURED[corner][stage]
+    figures = loopfilter.bench_figures(loopfilter.MEASURED_WITH, opamps, stage, loopfilter.corner_rc(corner))
+    print(f"{corner} {stage}: {figures} against {measured}")
+    assert figures["pm_deg"] == pytest.approx(measured.pm_deg, abs=0.2)
+    assert figures["crossover"] == pytest.approx(measured.crossover, rel=0.005)
+    assert figures["beta"] == pytest.approx(measured.beta, rel=0.005)
+
+
+@pytest.mark.parametrize("name, factor", [("lead", 2.0), ("lag", 2.0), ("delay", 2.0), ("input_capacitance", 0.5),
+                                          ("gbw", 2.0)])
+def test_a_factor_of_two_in_the_opamp_model_shows_on_its_bench(name, factor):
+    stage = {"lead": "summer", "lag": "int1", "input_capacitance": "int1"}.get(name, "int2")
+    opamps = loopfilter.measured_opamps("typical")
+    opamp = getattr(opamps, stage)
+    wrong = replace(opamps, **{stage: replace(opamp, **{name: getattr(opamp, name) * factor})})
+    measured = loopfilter.MEASURED["typical"][stage]
+    figures = loopfilter.bench_figures(loopfilter.MEASURED_WITH, wrong, stage, 1.0)
+    print(f"{stage} with {name} x {factor}: {figures}")
+    assert (abs(figures["pm_deg"] - measured.pm_deg) > 2 or abs(figures["crossover"] / measured.crossover - 1) > 0.05
+            or abs(figures["beta"] / measured.beta - 1) > 0.05)
+
+
+def test_the_virtual_ground_capacitance_of_int1():
+    for corner in ("typical", "slow", "fast"):
+        opamps = loopfilter.measured_opamps(corner)
+        rc = loopfilter.corner_rc(corner)
+        beta = abs(loopfilter.bench(loopfilter.MEASURED_WITH, opamps, loopfilter.Conditions(rc=rc), "int1", 10e6).beta[0])
+        total = loopfilter.MEASURED_WITH.c1 * math.sqrt(rc) * (1 / beta - 1)
+        print(f"{corner}: {total * 1e12:.2f} pF, input pair {opamps.int1.input_capacitance * 1e12:.2f} pF")
+        assert 3.0e-12 < total < 5.0e-12
+        assert 2.5e-12 < opamps.int1.input_capacitance < total
+
+
+def test_the_kit_corners_of_rc():
+    assert loopfilter.corner_rc("typical") == pytest.approx(1.0)
+    assert loopfilter.corner_rc("slow") == pytest.approx(1.198, abs=0.001)
+    assert loopfilter.corner_rc("fast") == pytest.approx(0.827, abs=0.001)
+    with pytest.raises(ValueError):
+        loopfilter.corner_rc("nokit")
+
+
+@pytest.mark.parametrize("make, match", [
+    (lambda f: replace(f, beta=0.99), "feedback factor"),
+    (lambda f: replace(f, pm_deg=179.0), "delay"),
+])
+def test_bench_figures_that_the_model_cannot_give_fail(make, match):
+    figures = make(loopfilter.MEASURED["typical"]["int2"])
+    with pytest.raises(ValueError, match=match):
+        loopfilter.calibrate("int2", figures, 1.0)
+
+
+def test_gain_bandwidth_of_a_single_pole():
+    frequency = np.logspace(0, 9, 181)
+    for pole, answer in ((10e3, 10e6), (20e3, 20e6)):
+        gain = 1000 / (1 + 1j * frequency / pole)
+        assert loopfilter.gain_bandwidth(frequency, gain) == pytest.approx(answer, rel=0.005)
+    with pytest.raises(ValueError):
+        loopfilter.gain_bandwidth(frequency, np.full(frequency.size, 1000.0))
+    with pytest.raises(ValueError):
+        loopfilter.gain_bandwidth(frequency, np.zeros(frequency.size))
+    with pytest.raises(ValueError):
+        loopfilter.gain_bandwidth(frequency[:-1], 1000 / (1 + 1j * frequency / 10e3))
+
+
+def write_vectors(path, frequency, *vectors):
+    with path.open("w") as stream:
+        for k, f in enumerate(frequency):
+            stream.write(" ".join(f"{f:.10e} {v[k].real:.10e} {v[k].imag:.10e}" for v in vectors) + "\n")
+
+
+def write_run(folder, frequency, gain, beta, impedance_ratio=0.2):
+    # a loop whose source and load impedances stand in a fixed ratio r: the voltage
+    # injection reads T (1 + r) + r and the current injection T (1 + 1/r) + 1/r
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, voltage_ratio in (("dm", beta * gain), ("cm1", 20 / (1 + 1j * frequency / 1e5))):
+        true_ratio = (voltage_ratio - impedance_ratio) / (1 + impedance_ratio)
+        current_ratio = true_ratio * (1 + 1 / impedance_ratio) + 1 / impedance_ratio
+        vb = 1 / (1 + voltage_ratio)
+        va = vb - 1
+        current = -current_ratio / (1 + current_ratio)
+        vectors = (va, vb, -beta * vb) if name == "dm" else (va, vb)
+        write_vectors(folder / f"loop_{name}_v.txt", frequency, *vectors)
+        write_vectors(folder / f"loop_{name}_i.txt", frequency, current)
+
+
+def test_figures_of_a_bench_run():
+    frequency = np.logspace(0, 9, 181)
+    folder = CASES / "single_pole"
+    gain = 1000 / (1 + 1j * frequency / 10e3)
+    write_run(folder, frequency, gain, 0.5)
+    figures = loopfilter.run_figures(folder)
+    pm, crossover = smallsignal.margin(frequency, (0.5 * gain - 0.2) / 1.2)
+    print(f"{figures}; the loop gain crosses at {crossover:.4g} Hz with {pm:.2f} deg")
+    assert figures.gain_db == pytest.approx(60.0, abs=0.01)
+    assert figures.gbw == pytest.approx(10e6, rel=0.005)
+    assert figures.beta == pytest.approx(0.5, rel=1e-3)
+    assert figures.crossover == pytest.approx(crossover, rel=1e-3)
+    assert figures.pm_deg == pytest.approx(pm, abs=0.05)
+    assert loopfilter.main(["--figures", str(folder)]) == 0
+
+
+def test_figures_of_a_damaged_run_fail(tmp_path):
+    frequency = np.logspace(0, 9, 181)
+    folder = CASES / "damaged"
+    write_run(folder, frequency, 1000 / (1 + 1j * frequency / 10e3), 0.5)
+    lines = (folder / "loop_dm_v.txt").read_text().splitlines()
+    (folder / "loop_dm_v.txt").write_text("\n".join(lines[:50] + ["1e6 nan"] + lines[51:]) + "\n")
+    with pytest.raises(MeasurementError):
+        loopfilter.run_figures(folder)
+    with pytest.raises(MeasurementError):
+        loopfilter.run_figures(tmp_path)
+
+
+def test_wire_loads_of_the_cells(tmp_path):
+    loads = loopfilter.wire_loads()
+    assert loads == pytest.approx({"int1.vgp": 30e-15, "int1.vgm": 30e-15, "int2.vgp": 20e-15, "int2.vgm": 20e-15,
+                                   "sum.vsp": 20e-15, "sum.vsm": 20e-15}, rel=1e-9)
+    for cell in ("integrator1", "integrator2", "summer"):
+        text = (ROOT / "spice" / f"{cell}.spice").read_text()
+        (tmp_path / f"{cell}.spice").write_text(text.replace("xcvgm vgm vss cparasitic", "* xcvgm vgm vss cparasitic"))
+    with pytest.raises(ValueError, match="int1.vgm"):
+        loopfilter.wire_loads(tmp_path)
+
+
 # RC corners and the GBW spread
 
 @pytest.mark.parametrize("rc", [0.80, 1.24])
 def test_rc_corners(design, rc):
-    point = loopfilter.evaluate(design, loopfilter.Opamps(), loopfilter.Conditions(rc=rc))
+    point = loopfilter.evaluate(design, loopfilter.measured_opamps("typical"), loopfilter.Conditions(rc=rc))
     print(f"RC {rc}: H_inf {point.h_inf:.3f}, pole radius {point.pole_radius:.3f}, in-band {point.inband_db:.1f} dB, "
           f"peaks {', '.join(f'{k} {v:.3f}' for k, v in point.peaks.items())} V")
     assert point.holds
@@ -199,20 +337,21 @@ def test_rc_corners(design, rc):
 
 def test_grid_of_rc_and_gbw(design):
     result = loopfilter.check(design)
-    print("   RC  product  H_inf  radius   x1 pk   x2 pk    y pk  margin")
+    print("  opamps    RC  product  H_inf  radius   x1 pk   x2 pk    y pk  margin")
     for point in result.grid:
-        print(f"  {point.rc:4.2f}   {point.product:4.2f}  {point.h_inf:6.3f}  {point.pole_radius:5.3f}  "
+        print(f"  {point.corner:<8} {point.rc:4.2f}   {point.product:4.2f}  {point.h_inf:6.3f}  {point.pole_radius:5.3f}  "
               f"{point.peaks['x1']:6.3f}  {point.peaks['x2']:6.3f}  {point.peaks['y']:6.3f}  {point.margin:6.3f}")
     extremes = loopfilter.worst(result.grid)
     print(f"worst: {extremes}")
-    assert len(result.grid) == len(loopfilter.GRID_RC) * len(loopfilter.GRID_PRODUCT)
+    assert len(result.grid) == len(loopfilter.CORNERS) * len(loopfilter.GRID_RC) * len(loopfilter.GRID_PRODUCT)
+    assert {point.corner for point in result.grid} == {"typical", "slow", "fast"}
     assert {point.rc for point in result.grid} >= {0.80, 1.24}
     assert {point.product for point in result.grid} == {0.7, 1.0, 1.3}
     assert result.holds
 
 
 def test_half_summer_gbw(design):
-    opamps = loopfilter.Opamps().scaled("summer", 0.5)
+    opamps = loopfilter.measured_opamps("typical").scaled("summer", 0.5)
     result = loopfilter.check(opamps=opamps, design=design, grid=False)
     show("summer at half GBW", result)
     print(f"y peak {2 * result.nominal.peaks['y']:.3f} Vpp, rail margin {result.nominal.margin:.3f} V; "

@@ -4,252 +4,252 @@ K {}
 V {}
 S {}
 E {}
-T {capacitively coupled latch comparator: plates track y during lc, float from the sample, sit on the taps during lt while lr equalizes x and y} -1400 -1250 0 0 0.35 0.35 {}
-C {ipin.sym} -1400 -1150 0 0 {name=p1 lab=inp}
-C {ipin.sym} -1400 -1110 0 0 {name=p2 lab=inm}
-C {ipin.sym} -1400 -1070 0 0 {name=p3 lab=refp}
-C {ipin.sym} -1400 -1030 0 0 {name=p4 lab=refm}
-C {ipin.sym} -1400 -990 0 0 {name=p5 lab=lc}
-C {ipin.sym} -1400 -950 0 0 {name=p6 lab=lcb}
-C {ipin.sym} -1400 -910 0 0 {name=p7 lab=lt}
-C {ipin.sym} -1400 -870 0 0 {name=p8 lab=ltb}
-C {ipin.sym} -1400 -830 0 0 {name=p9 lab=l}
-C {ipin.sym} -1400 -790 0 0 {name=p10 lab=lb}
-C {ipin.sym} -1400 -750 0 0 {name=p11 lab=ld}
-C {ipin.sym} -1400 -710 0 0 {name=p12 lab=ldb}
-C {ipin.sym} -1400 -670 0 0 {name=p13 lab=lr}
-C {ipin.sym} -1400 -630 0 0 {name=p14 lab=lrb}
-C {opin.sym} -1400 -590 0 0 {name=p15 lab=out}
-C {opin.sym} -1400 -550 0 0 {name=p16 lab=outb}
-C {iopin.sym} -1400 -510 0 0 {name=p17 lab=vdd}
-C {iopin.sym} -1400 -470 0 0 {name=p18 lab=vss}
-T {coupling} -1100 -1200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -1100 -1100 0 0 {name=CP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -1100 -1130 0 0 {name=l19 lab=x}
-C {lab_pin.sym} -1100 -1070 0 0 {name=l20 lab=pp}
-T {150 fF, 10 x 10 um: with about 35 fF on x the signal reaches the latch with a gain near 0.8; bottom plate on the switched side} -1020 -1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1100 -950 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -1100 -980 0 0 {name=l21 lab=y}
-C {lab_pin.sym} -1100 -920 0 0 {name=l22 lab=pm}
-T {matched to CP, drawn as its common-centroid twin} -1020 -970 0 0 0.2 0.2 {}
-T {plate switches} -700 -1200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -1100 0 0 {name=MSN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -1130 0 1 {name=l23 lab=pp}
-C {lab_pin.sym} -720 -1100 0 0 {name=l24 lab=lc}
-C {lab_pin.sym} -680 -1070 0 1 {name=l25 lab=inp}
-C {lab_pin.sym} -680 -1100 0 1 {name=l26 lab=vss}
-T {plate P on inp while lc; 0.5 um long: the short-channel pair is off near VDD/2 at 1.08 V, -40 C; this one conducts about 37 uS there} -620 -1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -1000 0 0 {name=MSP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -1030 0 1 {name=l27 lab=inp}
-C {lab_pin.sym} -720 -1000 0 0 {name=l28 lab=lcb}
-C {lab_pin.sym} -680 -970 0 1 {name=l29 lab=pp}
-C {lab_pin.sym} -680 -1000 0 1 {name=l30 lab=vdd}
-T {passes the upper half of y (up to VDD - 0.15 V)} -620 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -900 0 0 {name=MSN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -930 0 1 {name=l31 lab=pm}
-C {lab_pin.sym} -720 -900 0 0 {name=l32 lab=lc}
-C {lab_pin.sym} -680 -870 0 1 {name=l33 lab=inm}
-C {lab_pin.sym} -680 -900 0 1 {name=l34 lab=vss}
-T {plate M on inm, twin of MSN1} -620 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -800 0 0 {name=MSP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -830 0 1 {name=l35 lab=inm}
-C {lab_pin.sym} -720 -800 0 0 {name=l36 lab=lcb}
-C {lab_pin.sym} -680 -770 0 1 {name=l37 lab=pm}
-C {lab_pin.sym} -680 -800 0 1 {name=l38 lab=vdd}
-T {twin of MSP1} -620 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -650 0 0 {name=MTN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -680 0 1 {name=l39 lab=pp}
-C {lab_pin.sym} -720 -650 0 0 {name=l40 lab=lt}
-C {lab_pin.sym} -680 -620 0 1 {name=l41 lab=refp}
-C {lab_pin.sym} -680 -650 0 1 {name=l42 lab=vss}
-T {plate P on its tap while lt; taps span 0.19 to 0.61 V} -620 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -550 0 0 {name=MTP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -580 0 1 {name=l43 lab=refp}
-C {lab_pin.sym} -720 -550 0 0 {name=l44 lab=ltb}
-C {lab_pin.sym} -680 -520 0 1 {name=l45 lab=pp}
-C {lab_pin.sym} -680 -550 0 1 {name=l46 lab=vdd}
-T {upper taps at 1.08 V} -620 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -450 0 0 {name=MTN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -480 0 1 {name=l47 lab=pm}
-C {lab_pin.sym} -720 -450 0 0 {name=l48 lab=lt}
-C {lab_pin.sym} -680 -420 0 1 {name=l49 lab=refm}
-C {lab_pin.sym} -680 -450 0 1 {name=l50 lab=vss}
-T {twin of MTN1} -620 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -350 0 0 {name=MTP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -380 0 1 {name=l51 lab=refm}
-C {lab_pin.sym} -720 -350 0 0 {name=l52 lab=ltb}
-C {lab_pin.sym} -680 -320 0 1 {name=l53 lab=pm}
-C {lab_pin.sym} -680 -350 0 1 {name=l54 lab=vdd}
-T {twin of MTP1} -620 -370 0 0 0.2 0.2 {}
-T {reset} -700 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -150 0 0 {name=MRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -180 0 1 {name=l55 lab=x}
-C {lab_pin.sym} -720 -150 0 0 {name=l56 lab=lr}
-C {lab_pin.sym} -680 -120 0 1 {name=l57 lab=y}
-C {lab_pin.sym} -680 -150 0 1 {name=l58 lab=vss}
-T {shorts x to y after the latch has left them at opposite rails, so they share charge to about VDD/2 with no static current} -620 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -50 0 0 {name=MRP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -680 -80 0 1 {name=l59 lab=x}
-C {lab_pin.sym} -720 -50 0 0 {name=l60 lab=lrb}
-C {lab_pin.sym} -680 -20 0 1 {name=l61 lab=y}
-C {lab_pin.sym} -680 -50 0 1 {name=l62 lab=vdd}
-T {its complement, so the injected charge is partly cancelled} -620 -70 0 0 0.2 0.2 {}
-T {latch} -100 -1200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -1100 0 0 {name=MLN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -1130 0 1 {name=l63 lab=x}
-C {lab_pin.sym} -120 -1100 0 0 {name=l64 lab=y}
-C {lab_pin.sym} -80 -1070 0 1 {name=l65 lab=tn}
-C {lab_pin.sym} -80 -1100 0 1 {name=l66 lab=vss}
-T {2 / 0.5 um: 1 um2 keeps the pair's threshold mismatch near 4 mV, and the short length keeps the threshold low at 1.08 V, cold} -20 -1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -1000 0 0 {name=MLN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -1030 0 1 {name=l67 lab=y}
-C {lab_pin.sym} -120 -1000 0 0 {name=l68 lab=x}
-C {lab_pin.sym} -80 -970 0 1 {name=l69 lab=tn}
-C {lab_pin.sym} -80 -1000 0 1 {name=l70 lab=vss}
-T {twin of MLN1} -20 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -900 0 0 {name=MLP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -930 0 1 {name=l71 lab=tp}
-C {lab_pin.sym} -120 -900 0 0 {name=l72 lab=y}
-C {lab_pin.sym} -80 -870 0 1 {name=l73 lab=x}
-C {lab_pin.sym} -80 -900 0 1 {name=l74 lab=vdd}
-T {pull-up half, 2 / 0.5 um for matching} -20 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -800 0 0 {name=MLP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -830 0 1 {name=l75 lab=tp}
-C {lab_pin.sym} -120 -800 0 0 {name=l76 lab=x}
-C {lab_pin.sym} -80 -770 0 1 {name=l77 lab=y}
-C {lab_pin.sym} -80 -800 0 1 {name=l78 lab=vdd}
-T {twin of MLP1} -20 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -650 0 0 {name=MFN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -680 0 1 {name=l79 lab=tn}
-C {lab_pin.sym} -120 -650 0 0 {name=l80 lab=l}
-C {lab_pin.sym} -80 -620 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} -80 -650 0 1 {name=l82 lab=vss}
-T {enables the latch while l; wide so the tail drops little} -20 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -550 0 0 {name=MFP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -580 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} -120 -550 0 0 {name=l84 lab=lb}
-C {lab_pin.sym} -80 -520 0 1 {name=l85 lab=tp}
-C {lab_pin.sym} -80 -550 0 1 {name=l86 lab=vdd}
-T {enables the pull-up half while l} -20 -570 0 0 0.2 0.2 {}
-T {C2MOS hold: transparent while ld, latched by the clocked feedback pair when ld falls} 500 -1200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1100 0 0 {name=MHP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -1130 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 480 -1100 0 0 {name=l88 lab=x}
-C {lab_pin.sym} 520 -1070 0 1 {name=l89 lab=hx1}
-C {lab_pin.sym} 520 -1100 0 1 {name=l90 lab=vdd}
-T {input inverter on x: minimum size, so x and y see a small and equal load} 580 -1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1000 0 0 {name=MHP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -1030 0 1 {name=l91 lab=hx1}
-C {lab_pin.sym} 480 -1000 0 0 {name=l92 lab=ldb}
-C {lab_pin.sym} 520 -970 0 1 {name=l93 lab=nb}
-C {lab_pin.sym} 520 -1000 0 1 {name=l94 lab=vdd}
-T {clocked, next to the output} 580 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -900 0 0 {name=MHN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -930 0 1 {name=l95 lab=nb}
-C {lab_pin.sym} 480 -900 0 0 {name=l96 lab=ld}
-C {lab_pin.sym} 520 -870 0 1 {name=l97 lab=hx2}
-C {lab_pin.sym} 520 -900 0 1 {name=l98 lab=vss}
-T {clocked} 580 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -800 0 0 {name=MHN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -830 0 1 {name=l99 lab=hx2}
-C {lab_pin.sym} 480 -800 0 0 {name=l100 lab=x}
-C {lab_pin.sym} 520 -770 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 520 -800 0 1 {name=l102 lab=vss}
-T {minimum size, so x and y see a small and equal load} 580 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -650 0 0 {name=MHP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -680 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 480 -650 0 0 {name=l104 lab=y}
-C {lab_pin.sym} 520 -620 0 1 {name=l105 lab=hy1}
-C {lab_pin.sym} 520 -650 0 1 {name=l106 lab=vdd}
-T {input inverter on y, twin of MHP1} 580 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -550 0 0 {name=MHP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -580 0 1 {name=l107 lab=hy1}
-C {lab_pin.sym} 480 -550 0 0 {name=l108 lab=ldb}
-C {lab_pin.sym} 520 -520 0 1 {name=l109 lab=na}
-C {lab_pin.sym} 520 -550 0 1 {name=l110 lab=vdd}
-T {clocked} 580 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -450 0 0 {name=MHN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -480 0 1 {name=l111 lab=na}
-C {lab_pin.sym} 480 -450 0 0 {name=l112 lab=ld}
-C {lab_pin.sym} 520 -420 0 1 {name=l113 lab=hy2}
-C {lab_pin.sym} 520 -450 0 1 {name=l114 lab=vss}
-T {clocked} 580 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -350 0 0 {name=MHN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -380 0 1 {name=l115 lab=hy2}
-C {lab_pin.sym} 480 -350 0 0 {name=l116 lab=y}
-C {lab_pin.sym} 520 -320 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 520 -350 0 1 {name=l118 lab=vss}
-T {twin of MHN1} 580 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -1100 0 0 {name=MKP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -1130 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 1080 -1100 0 0 {name=l120 lab=na}
-C {lab_pin.sym} 1120 -1070 0 1 {name=l121 lab=ka1}
-C {lab_pin.sym} 1120 -1100 0 1 {name=l122 lab=vdd}
-T {feedback, on while ld is low, so nb and na are driven until ld rises again} 1180 -1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -1000 0 0 {name=MKP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -1030 0 1 {name=l123 lab=ka1}
-C {lab_pin.sym} 1080 -1000 0 0 {name=l124 lab=ld}
-C {lab_pin.sym} 1120 -970 0 1 {name=l125 lab=nb}
-C {lab_pin.sym} 1120 -1000 0 1 {name=l126 lab=vdd}
-T {clocked} 1180 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -900 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -930 0 1 {name=l127 lab=nb}
-C {lab_pin.sym} 1080 -900 0 0 {name=l128 lab=ldb}
-C {lab_pin.sym} 1120 -870 0 1 {name=l129 lab=ka2}
-C {lab_pin.sym} 1120 -900 0 1 {name=l130 lab=vss}
-T {clocked} 1180 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -800 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -830 0 1 {name=l131 lab=ka2}
-C {lab_pin.sym} 1080 -800 0 0 {name=l132 lab=na}
-C {lab_pin.sym} 1120 -770 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 1120 -800 0 1 {name=l134 lab=vss}
-T {feedback data device} 1180 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -650 0 0 {name=MKP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -680 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1080 -650 0 0 {name=l136 lab=nb}
-C {lab_pin.sym} 1120 -620 0 1 {name=l137 lab=kb1}
-C {lab_pin.sym} 1120 -650 0 1 {name=l138 lab=vdd}
-T {the other feedback inverter, nb to na} 1180 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -550 0 0 {name=MKP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -580 0 1 {name=l139 lab=kb1}
-C {lab_pin.sym} 1080 -550 0 0 {name=l140 lab=ld}
-C {lab_pin.sym} 1120 -520 0 1 {name=l141 lab=na}
-C {lab_pin.sym} 1120 -550 0 1 {name=l142 lab=vdd}
-T {clocked} 1180 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -450 0 0 {name=MKN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -480 0 1 {name=l143 lab=na}
-C {lab_pin.sym} 1080 -450 0 0 {name=l144 lab=ldb}
-C {lab_pin.sym} 1120 -420 0 1 {name=l145 lab=kb2}
-C {lab_pin.sym} 1120 -450 0 1 {name=l146 lab=vss}
-T {clocked} 1180 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=MKN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -380 0 1 {name=l147 lab=kb2}
-C {lab_pin.sym} 1080 -350 0 0 {name=l148 lab=nb}
-C {lab_pin.sym} 1120 -320 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 1120 -350 0 1 {name=l150 lab=vss}
-T {feedback data device} 1180 -370 0 0 0.2 0.2 {}
-T {outputs} 1100 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -180 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 1080 -150 0 0 {name=l152 lab=nb}
-C {lab_pin.sym} 1120 -120 0 1 {name=l153 lab=out}
-C {lab_pin.sym} 1120 -150 0 1 {name=l154 lab=vdd}
-T {drives the bridge and about 20 fF of wire in a few ns} 1180 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -80 0 1 {name=l155 lab=out}
-C {lab_pin.sym} 1080 -50 0 0 {name=l156 lab=nb}
-C {lab_pin.sym} 1120 -20 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 1120 -50 0 1 {name=l158 lab=vss}
-T {out is high when y exceeds the threshold} 1180 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MOBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 70 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 1080 100 0 0 {name=l160 lab=na}
-C {lab_pin.sym} 1120 130 0 1 {name=l161 lab=outb}
-C {lab_pin.sym} 1120 100 0 1 {name=l162 lab=vdd}
-T {complement, same load on na as MOP puts on nb} 1180 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MOBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 170 0 1 {name=l163 lab=outb}
-C {lab_pin.sym} 1080 200 0 0 {name=l164 lab=na}
-C {lab_pin.sym} 1120 230 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 1120 200 0 1 {name=l166 lab=vss}
-T {complement} 1180 180 0 0 0.2 0.2 {}
+T {capacitively coupled latch comparator: plates track y during lc, float from the sample, sit on the taps during lt while lr equalizes x and y} -4200 -1250 0 0 0.35 0.35 {}
+C {ipin.sym} -4200 -1150 0 0 {name=p1 lab=inp}
+C {ipin.sym} -4200 -1110 0 0 {name=p2 lab=inm}
+C {ipin.sym} -4200 -1070 0 0 {name=p3 lab=refp}
+C {ipin.sym} -4200 -1030 0 0 {name=p4 lab=refm}
+C {ipin.sym} -4200 -990 0 0 {name=p5 lab=lc}
+C {ipin.sym} -4200 -950 0 0 {name=p6 lab=lcb}
+C {ipin.sym} -4200 -910 0 0 {name=p7 lab=lt}
+C {ipin.sym} -4200 -870 0 0 {name=p8 lab=ltb}
+C {ipin.sym} -4200 -830 0 0 {name=p9 lab=l}
+C {ipin.sym} -4200 -790 0 0 {name=p10 lab=lb}
+C {ipin.sym} -4200 -750 0 0 {name=p11 lab=ld}
+C {ipin.sym} -4200 -710 0 0 {name=p12 lab=ldb}
+C {ipin.sym} -4200 -670 0 0 {name=p13 lab=lr}
+C {ipin.sym} -4200 -630 0 0 {name=p14 lab=lrb}
+C {opin.sym} -4200 -590 0 0 {name=p15 lab=out}
+C {opin.sym} -4200 -550 0 0 {name=p16 lab=outb}
+C {iopin.sym} -4200 -510 0 0 {name=p17 lab=vdd}
+C {iopin.sym} -4200 -470 0 0 {name=p18 lab=vss}
+T {coupling} -3300 -1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -3300 -1100 0 0 {name=CP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -3300 -1130 0 0 {name=l19 lab=x}
+C {lab_pin.sym} -3300 -1070 0 0 {name=l20 lab=pp}
+T {150 fF, 10 x 10 um: with about 35 fF on x the signal reaches the latch with a gain near 0.8; bottom plate on the switched side} -3220.0 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -3300 -950 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -3300 -980 0 0 {name=l21 lab=y}
+C {lab_pin.sym} -3300 -920 0 0 {name=l22 lab=pm}
+T {matched to CP, drawn as its common-centroid twin} -3220.0 -970 0 0 0.2 0.2 {}
+T {plate switches} -2100 -1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -1100 0 0 {name=MSN1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -1130 0 1 {name=l23 lab=pp}
+C {lab_pin.sym} -2120 -1100 0 0 {name=l24 lab=lc}
+C {lab_pin.sym} -2080 -1070 0 1 {name=l25 lab=inp}
+C {lab_pin.sym} -2080 -1100 0 1 {name=l26 lab=vss}
+T {plate P on inp while lc; 0.15 / 0.3 um: the short-channel pair is off near VDD/2 at 1.08 V, -40 C, this one still conducts 4.6 uS, and its small channel charge, left on the floating plate at the sample, shifts the outer thresholds little} -2020.0 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -1000 0 0 {name=MSP1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -1030 0 1 {name=l27 lab=inp}
+C {lab_pin.sym} -2120 -1000 0 0 {name=l28 lab=lcb}
+C {lab_pin.sym} -2080 -970 0 1 {name=l29 lab=pp}
+C {lab_pin.sym} -2080 -1000 0 1 {name=l30 lab=vdd}
+T {passes the upper half of y (up to VDD - 0.15 V)} -2020.0 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -900 0 0 {name=MSN2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -930 0 1 {name=l31 lab=pm}
+C {lab_pin.sym} -2120 -900 0 0 {name=l32 lab=lc}
+C {lab_pin.sym} -2080 -870 0 1 {name=l33 lab=inm}
+C {lab_pin.sym} -2080 -900 0 1 {name=l34 lab=vss}
+T {plate M on inm, twin of MSN1} -2020.0 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -800 0 0 {name=MSP2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -830 0 1 {name=l35 lab=inm}
+C {lab_pin.sym} -2120 -800 0 0 {name=l36 lab=lcb}
+C {lab_pin.sym} -2080 -770 0 1 {name=l37 lab=pm}
+C {lab_pin.sym} -2080 -800 0 1 {name=l38 lab=vdd}
+T {twin of MSP1} -2020.0 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -650 0 0 {name=MTN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -680 0 1 {name=l39 lab=pp}
+C {lab_pin.sym} -2120 -650 0 0 {name=l40 lab=lt}
+C {lab_pin.sym} -2080 -620 0 1 {name=l41 lab=refp}
+C {lab_pin.sym} -2080 -650 0 1 {name=l42 lab=vss}
+T {plate P on its tap while lt; 0.5 / 0.5 um settles the plate within lr, and the charge it leaves when lt opens is wiped when lc closes} -2020.0 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -550 0 0 {name=MTP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -580 0 1 {name=l43 lab=refp}
+C {lab_pin.sym} -2120 -550 0 0 {name=l44 lab=ltb}
+C {lab_pin.sym} -2080 -520 0 1 {name=l45 lab=pp}
+C {lab_pin.sym} -2080 -550 0 1 {name=l46 lab=vdd}
+T {upper taps at 1.08 V} -2020.0 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -450 0 0 {name=MTN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -480 0 1 {name=l47 lab=pm}
+C {lab_pin.sym} -2120 -450 0 0 {name=l48 lab=lt}
+C {lab_pin.sym} -2080 -420 0 1 {name=l49 lab=refm}
+C {lab_pin.sym} -2080 -450 0 1 {name=l50 lab=vss}
+T {twin of MTN1} -2020.0 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -350 0 0 {name=MTP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -380 0 1 {name=l51 lab=refm}
+C {lab_pin.sym} -2120 -350 0 0 {name=l52 lab=ltb}
+C {lab_pin.sym} -2080 -320 0 1 {name=l53 lab=pm}
+C {lab_pin.sym} -2080 -350 0 1 {name=l54 lab=vdd}
+T {twin of MTP1} -2020.0 -370 0 0 0.2 0.2 {}
+T {reset} -2100 -250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -150 0 0 {name=MRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -180 0 1 {name=l55 lab=x}
+C {lab_pin.sym} -2120 -150 0 0 {name=l56 lab=lr}
+C {lab_pin.sym} -2080 -120 0 1 {name=l57 lab=y}
+C {lab_pin.sym} -2080 -150 0 1 {name=l58 lab=vss}
+T {shorts x to y after the latch has left them at opposite rails, so they share charge to about VDD/2 with no static current} -2020.0 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -50 0 0 {name=MRP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -80 0 1 {name=l59 lab=x}
+C {lab_pin.sym} -2120 -50 0 0 {name=l60 lab=lrb}
+C {lab_pin.sym} -2080 -20 0 1 {name=l61 lab=y}
+C {lab_pin.sym} -2080 -50 0 1 {name=l62 lab=vdd}
+T {its complement, so the injected charge is partly cancelled} -2020.0 -70 0 0 0.2 0.2 {}
+T {latch} -300 -1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -1100 0 0 {name=MLN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -1130 0 1 {name=l63 lab=x}
+C {lab_pin.sym} -320 -1100 0 0 {name=l64 lab=y}
+C {lab_pin.sym} -280 -1070 0 1 {name=l65 lab=tn}
+C {lab_pin.sym} -280 -1100 0 1 {name=l66 lab=vss}
+T {2 / 0.5 um: 1 um2 keeps the pair's threshold mismatch near 4 mV, and the short length keeps the threshold low at 1.08 V, cold} -220.0 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -1000 0 0 {name=MLN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -1030 0 1 {name=l67 lab=y}
+C {lab_pin.sym} -320 -1000 0 0 {name=l68 lab=x}
+C {lab_pin.sym} -280 -970 0 1 {name=l69 lab=tn}
+C {lab_pin.sym} -280 -1000 0 1 {name=l70 lab=vss}
+T {twin of MLN1} -220.0 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -900 0 0 {name=MLP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -930 0 1 {name=l71 lab=tp}
+C {lab_pin.sym} -320 -900 0 0 {name=l72 lab=y}
+C {lab_pin.sym} -280 -870 0 1 {name=l73 lab=x}
+C {lab_pin.sym} -280 -900 0 1 {name=l74 lab=vdd}
+T {pull-up half, 2 / 0.5 um for matching} -220.0 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -800 0 0 {name=MLP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -830 0 1 {name=l75 lab=tp}
+C {lab_pin.sym} -320 -800 0 0 {name=l76 lab=x}
+C {lab_pin.sym} -280 -770 0 1 {name=l77 lab=y}
+C {lab_pin.sym} -280 -800 0 1 {name=l78 lab=vdd}
+T {twin of MLP1} -220.0 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -650 0 0 {name=MFN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -680 0 1 {name=l79 lab=tn}
+C {lab_pin.sym} -320 -650 0 0 {name=l80 lab=l}
+C {lab_pin.sym} -280 -620 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} -280 -650 0 1 {name=l82 lab=vss}
+T {enables the latch while l; wide so the tail drops little} -220.0 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -550 0 0 {name=MFP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -580 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} -320 -550 0 0 {name=l84 lab=lb}
+C {lab_pin.sym} -280 -520 0 1 {name=l85 lab=tp}
+C {lab_pin.sym} -280 -550 0 1 {name=l86 lab=vdd}
+T {enables the pull-up half while l} -220.0 -570 0 0 0.2 0.2 {}
+T {C2MOS hold: transparent while ld, latched by the clocked feedback pair when ld falls} 1500 -1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1100 0 0 {name=MHP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -1130 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 1480 -1100 0 0 {name=l88 lab=x}
+C {lab_pin.sym} 1520 -1070 0 1 {name=l89 lab=hx1}
+C {lab_pin.sym} 1520 -1100 0 1 {name=l90 lab=vdd}
+T {input inverter on x: minimum size, so x and y see a small and equal load} 1580.0 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1000 0 0 {name=MHP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -1030 0 1 {name=l91 lab=hx1}
+C {lab_pin.sym} 1480 -1000 0 0 {name=l92 lab=ldb}
+C {lab_pin.sym} 1520 -970 0 1 {name=l93 lab=nb}
+C {lab_pin.sym} 1520 -1000 0 1 {name=l94 lab=vdd}
+T {clocked, next to the output} 1580.0 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -900 0 0 {name=MHN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -930 0 1 {name=l95 lab=nb}
+C {lab_pin.sym} 1480 -900 0 0 {name=l96 lab=ld}
+C {lab_pin.sym} 1520 -870 0 1 {name=l97 lab=hx2}
+C {lab_pin.sym} 1520 -900 0 1 {name=l98 lab=vss}
+T {clocked} 1580.0 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -800 0 0 {name=MHN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -830 0 1 {name=l99 lab=hx2}
+C {lab_pin.sym} 1480 -800 0 0 {name=l100 lab=x}
+C {lab_pin.sym} 1520 -770 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1520 -800 0 1 {name=l102 lab=vss}
+T {minimum size, so x and y see a small and equal load} 1580.0 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MHP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -680 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1480 -650 0 0 {name=l104 lab=y}
+C {lab_pin.sym} 1520 -620 0 1 {name=l105 lab=hy1}
+C {lab_pin.sym} 1520 -650 0 1 {name=l106 lab=vdd}
+T {input inverter on y, twin of MHP1} 1580.0 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MHP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -580 0 1 {name=l107 lab=hy1}
+C {lab_pin.sym} 1480 -550 0 0 {name=l108 lab=ldb}
+C {lab_pin.sym} 1520 -520 0 1 {name=l109 lab=na}
+C {lab_pin.sym} 1520 -550 0 1 {name=l110 lab=vdd}
+T {clocked} 1580.0 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MHN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -480 0 1 {name=l111 lab=na}
+C {lab_pin.sym} 1480 -450 0 0 {name=l112 lab=ld}
+C {lab_pin.sym} 1520 -420 0 1 {name=l113 lab=hy2}
+C {lab_pin.sym} 1520 -450 0 1 {name=l114 lab=vss}
+T {clocked} 1580.0 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -350 0 0 {name=MHN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -380 0 1 {name=l115 lab=hy2}
+C {lab_pin.sym} 1480 -350 0 0 {name=l116 lab=y}
+C {lab_pin.sym} 1520 -320 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1520 -350 0 1 {name=l118 lab=vss}
+T {twin of MHN1} 1580.0 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1100 0 0 {name=MKP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -1130 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 3280 -1100 0 0 {name=l120 lab=na}
+C {lab_pin.sym} 3320 -1070 0 1 {name=l121 lab=ka1}
+C {lab_pin.sym} 3320 -1100 0 1 {name=l122 lab=vdd}
+T {feedback, on while ld is low, so nb and na are driven until ld rises again} 3380.0 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=MKP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -1030 0 1 {name=l123 lab=ka1}
+C {lab_pin.sym} 3280 -1000 0 0 {name=l124 lab=ld}
+C {lab_pin.sym} 3320 -970 0 1 {name=l125 lab=nb}
+C {lab_pin.sym} 3320 -1000 0 1 {name=l126 lab=vdd}
+T {clocked} 3380.0 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -900 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -930 0 1 {name=l127 lab=nb}
+C {lab_pin.sym} 3280 -900 0 0 {name=l128 lab=ldb}
+C {lab_pin.sym} 3320 -870 0 1 {name=l129 lab=ka2}
+C {lab_pin.sym} 3320 -900 0 1 {name=l130 lab=vss}
+T {clocked} 3380.0 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -800 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -830 0 1 {name=l131 lab=ka2}
+C {lab_pin.sym} 3280 -800 0 0 {name=l132 lab=na}
+C {lab_pin.sym} 3320 -770 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 3320 -800 0 1 {name=l134 lab=vss}
+T {feedback data device} 3380.0 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -650 0 0 {name=MKP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -680 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 3280 -650 0 0 {name=l136 lab=nb}
+C {lab_pin.sym} 3320 -620 0 1 {name=l137 lab=kb1}
+C {lab_pin.sym} 3320 -650 0 1 {name=l138 lab=vdd}
+T {the other feedback inverter, nb to na} 3380.0 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -550 0 0 {name=MKP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -580 0 1 {name=l139 lab=kb1}
+C {lab_pin.sym} 3280 -550 0 0 {name=l140 lab=ld}
+C {lab_pin.sym} 3320 -520 0 1 {name=l141 lab=na}
+C {lab_pin.sym} 3320 -550 0 1 {name=l142 lab=vdd}
+T {clocked} 3380.0 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -450 0 0 {name=MKN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -480 0 1 {name=l143 lab=na}
+C {lab_pin.sym} 3280 -450 0 0 {name=l144 lab=ldb}
+C {lab_pin.sym} 3320 -420 0 1 {name=l145 lab=kb2}
+C {lab_pin.sym} 3320 -450 0 1 {name=l146 lab=vss}
+T {clocked} 3380.0 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -350 0 0 {name=MKN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -380 0 1 {name=l147 lab=kb2}
+C {lab_pin.sym} 3280 -350 0 0 {name=l148 lab=nb}
+C {lab_pin.sym} 3320 -320 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 3320 -350 0 1 {name=l150 lab=vss}
+T {feedback data device} 3380.0 -370 0 0 0.2 0.2 {}
+T {outputs} 3300 -250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -180 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 3280 -150 0 0 {name=l152 lab=nb}
+C {lab_pin.sym} 3320 -120 0 1 {name=l153 lab=out}
+C {lab_pin.sym} 3320 -150 0 1 {name=l154 lab=vdd}
+T {drives the bridge and about 20 fF of wire in a few ns} 3380.0 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -50 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -80 0 1 {name=l155 lab=out}
+C {lab_pin.sym} 3280 -50 0 0 {name=l156 lab=nb}
+C {lab_pin.sym} 3320 -20 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 3320 -50 0 1 {name=l158 lab=vss}
+T {out is high when y exceeds the threshold} 3380.0 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=MOBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 70 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 3280 100 0 0 {name=l160 lab=na}
+C {lab_pin.sym} 3320 130 0 1 {name=l161 lab=outb}
+C {lab_pin.sym} 3320 100 0 1 {name=l162 lab=vdd}
+T {complement, same load on na as MOP puts on nb} 3380.0 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MOBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 170 0 1 {name=l163 lab=outb}
+C {lab_pin.sym} 3280 200 0 0 {name=l164 lab=na}
+C {lab_pin.sym} 3320 230 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 3320 200 0 1 {name=l166 lab=vss}
+T {complement} 3380.0 180 0 0 0.2 0.2 {}

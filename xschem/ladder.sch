@@ -4,106 +4,106 @@ K {}
 V {}
 S {}
 E {}
-T {reference ladder: 14 equal rppd segments between two end resistors of 1.75 segments, 1.7 uA from 0.6 V} -700 -1000 0 0 0.35 0.35 {}
-C {ipin.sym} -700 -900 0 0 {name=p1 lab=vrefp}
-C {ipin.sym} -700 -860 0 0 {name=p2 lab=vrefn}
-C {opin.sym} -700 -820 0 0 {name=p3 lab=t1}
-C {opin.sym} -700 -780 0 0 {name=p4 lab=t3}
-C {opin.sym} -700 -740 0 0 {name=p5 lab=t5}
-C {opin.sym} -700 -700 0 0 {name=p6 lab=t7}
-C {opin.sym} -700 -660 0 0 {name=p7 lab=t9}
-C {opin.sym} -700 -620 0 0 {name=p8 lab=t11}
-C {opin.sym} -700 -580 0 0 {name=p9 lab=t13}
-T {the cell has no vss pin, so every body and decoupling capacitor returns to the global ground 0} -700 -450 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -300 -900 0 0 {name=RE1 w=1e-6 l=135e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -930 0 0 {name=l10 lab=n0}
-C {lab_pin.sym} -300 -870 0 0 {name=l11 lab=vrefn}
-T {end resistor, 1 x 135 um (35.2 kOhm), 1.75 segments with contacts, so the thresholds are 0.8 of the bare string} -220 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -780 0 0 {name=R1 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -810 0 0 {name=l12 lab=t1}
-C {lab_pin.sym} -300 -750 0 0 {name=l13 lab=n0}
-T {segment, 1 x 77 um (20.1 kOhm); 1 um width for matching} -220 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -660 0 0 {name=R2 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -690 0 0 {name=l14 lab=n2}
-C {lab_pin.sym} -300 -630 0 0 {name=l15 lab=t1}
-T {segment, as R1} -220 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -540 0 0 {name=R3 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -570 0 0 {name=l16 lab=t3}
-C {lab_pin.sym} -300 -510 0 0 {name=l17 lab=n2}
-T {segment, as R1} -220 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -420 0 0 {name=R4 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -450 0 0 {name=l18 lab=n4}
-C {lab_pin.sym} -300 -390 0 0 {name=l19 lab=t3}
-T {segment, as R1} -220 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=R5 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -330 0 0 {name=l20 lab=t5}
-C {lab_pin.sym} -300 -270 0 0 {name=l21 lab=n4}
-T {segment, as R1} -220 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -180 0 0 {name=R6 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -210 0 0 {name=l22 lab=n6}
-C {lab_pin.sym} -300 -150 0 0 {name=l23 lab=t5}
-T {segment, as R1} -220 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -60 0 0 {name=R7 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -90 0 0 {name=l24 lab=t7}
-C {lab_pin.sym} -300 -30 0 0 {name=l25 lab=n6}
-T {segment, as R1} -220 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -780 0 0 {name=R8 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -810 0 0 {name=l26 lab=n8}
-C {lab_pin.sym} 200 -750 0 0 {name=l27 lab=t7}
-T {segment, as R1} 280 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -660 0 0 {name=R9 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -690 0 0 {name=l28 lab=t9}
-C {lab_pin.sym} 200 -630 0 0 {name=l29 lab=n8}
-T {segment, as R1} 280 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -540 0 0 {name=R10 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -570 0 0 {name=l30 lab=n10}
-C {lab_pin.sym} 200 -510 0 0 {name=l31 lab=t9}
-T {segment, as R1} 280 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -420 0 0 {name=R11 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -450 0 0 {name=l32 lab=t11}
-C {lab_pin.sym} 200 -390 0 0 {name=l33 lab=n10}
-T {segment, as R1} 280 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R12 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -330 0 0 {name=l34 lab=n12}
-C {lab_pin.sym} 200 -270 0 0 {name=l35 lab=t11}
-T {segment, as R1} 280 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -180 0 0 {name=R13 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -210 0 0 {name=l36 lab=t13}
-C {lab_pin.sym} 200 -150 0 0 {name=l37 lab=n12}
-T {segment, as R1} 280 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=R14 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -90 0 0 {name=l38 lab=n14}
-C {lab_pin.sym} 200 -30 0 0 {name=l39 lab=t13}
-T {segment, as R1} 280 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -900 0 0 {name=RE2 w=1e-6 l=135e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -930 0 0 {name=l40 lab=vrefp}
-C {lab_pin.sym} 700 -870 0 0 {name=l41 lab=n14}
-T {end resistor, as RE1} 780 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -780 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -810 0 0 {name=l42 lab=t1}
-C {lab_pin.sym} 1200 -750 0 0 {name=l43 lab=0}
-T {2 pF, 36.5 um square: holds the tap while two plates connect to it, so the charge they draw in one lt phase moves it by a few mV and does not depend on the decisions} 1280 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -630 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -660 0 0 {name=l44 lab=t3}
-C {lab_pin.sym} 1200 -600 0 0 {name=l45 lab=0}
-T {tap decoupling, as C1} 1280 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -480 0 0 {name=C5 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -510 0 0 {name=l46 lab=t5}
-C {lab_pin.sym} 1200 -450 0 0 {name=l47 lab=0}
-T {tap decoupling, as C1} 1280 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -330 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -360 0 0 {name=l48 lab=t7}
-C {lab_pin.sym} 1200 -300 0 0 {name=l49 lab=0}
-T {tap decoupling, as C1} 1280 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -180 0 0 {name=C9 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -210 0 0 {name=l50 lab=t9}
-C {lab_pin.sym} 1200 -150 0 0 {name=l51 lab=0}
-T {tap decoupling, as C1} 1280 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -30 0 0 {name=C11 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -60 0 0 {name=l52 lab=t11}
-C {lab_pin.sym} 1200 0 0 0 {name=l53 lab=0}
-T {tap decoupling, as C1} 1280 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=C13 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 90 0 0 {name=l54 lab=t13}
-C {lab_pin.sym} 1200 150 0 0 {name=l55 lab=0}
-T {tap decoupling, as C1} 1280 100 0 0 0.2 0.2 {}
+T {reference ladder: 14 equal rppd segments between two end resistors of 1.75 segments, 1.7 uA from 0.6 V} -2100 -1000 0 0 0.35 0.35 {}
+C {ipin.sym} -2100 -900 0 0 {name=p1 lab=vrefp}
+C {ipin.sym} -2100 -860 0 0 {name=p2 lab=vrefn}
+C {opin.sym} -2100 -820 0 0 {name=p3 lab=t1}
+C {opin.sym} -2100 -780 0 0 {name=p4 lab=t3}
+C {opin.sym} -2100 -740 0 0 {name=p5 lab=t5}
+C {opin.sym} -2100 -700 0 0 {name=p6 lab=t7}
+C {opin.sym} -2100 -660 0 0 {name=p7 lab=t9}
+C {opin.sym} -2100 -620 0 0 {name=p8 lab=t11}
+C {opin.sym} -2100 -580 0 0 {name=p9 lab=t13}
+T {the cell has no vss pin, so every body and decoupling capacitor returns to the global ground 0} -2100 -450 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -900 -900 0 0 {name=RE1 w=1e-6 l=135e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -930 0 0 {name=l10 lab=n0}
+C {lab_pin.sym} -900 -870 0 0 {name=l11 lab=vrefn}
+T {end resistor, 1 x 135 um (35.2 kOhm), 1.75 segments with contacts, so the thresholds are 0.8 of the bare string} -820.0 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -780 0 0 {name=R1 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -810 0 0 {name=l12 lab=t1}
+C {lab_pin.sym} -900 -750 0 0 {name=l13 lab=n0}
+T {segment, 1 x 77 um (20.1 kOhm); 1 um width for matching} -820.0 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -660 0 0 {name=R2 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -690 0 0 {name=l14 lab=n2}
+C {lab_pin.sym} -900 -630 0 0 {name=l15 lab=t1}
+T {segment, as R1} -820.0 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -540 0 0 {name=R3 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -570 0 0 {name=l16 lab=t3}
+C {lab_pin.sym} -900 -510 0 0 {name=l17 lab=n2}
+T {segment, as R1} -820.0 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -420 0 0 {name=R4 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -450 0 0 {name=l18 lab=n4}
+C {lab_pin.sym} -900 -390 0 0 {name=l19 lab=t3}
+T {segment, as R1} -820.0 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -300 0 0 {name=R5 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -330 0 0 {name=l20 lab=t5}
+C {lab_pin.sym} -900 -270 0 0 {name=l21 lab=n4}
+T {segment, as R1} -820.0 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -180 0 0 {name=R6 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -210 0 0 {name=l22 lab=n6}
+C {lab_pin.sym} -900 -150 0 0 {name=l23 lab=t5}
+T {segment, as R1} -820.0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -60 0 0 {name=R7 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -90 0 0 {name=l24 lab=t7}
+C {lab_pin.sym} -900 -30 0 0 {name=l25 lab=n6}
+T {segment, as R1} -820.0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -780 0 0 {name=R8 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -810 0 0 {name=l26 lab=n8}
+C {lab_pin.sym} 600 -750 0 0 {name=l27 lab=t7}
+T {segment, as R1} 680.0 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -660 0 0 {name=R9 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -690 0 0 {name=l28 lab=t9}
+C {lab_pin.sym} 600 -630 0 0 {name=l29 lab=n8}
+T {segment, as R1} 680.0 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -540 0 0 {name=R10 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -570 0 0 {name=l30 lab=n10}
+C {lab_pin.sym} 600 -510 0 0 {name=l31 lab=t9}
+T {segment, as R1} 680.0 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -420 0 0 {name=R11 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -450 0 0 {name=l32 lab=t11}
+C {lab_pin.sym} 600 -390 0 0 {name=l33 lab=n10}
+T {segment, as R1} 680.0 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R12 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -330 0 0 {name=l34 lab=n12}
+C {lab_pin.sym} 600 -270 0 0 {name=l35 lab=t11}
+T {segment, as R1} 680.0 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -180 0 0 {name=R13 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -210 0 0 {name=l36 lab=t13}
+C {lab_pin.sym} 600 -150 0 0 {name=l37 lab=n12}
+T {segment, as R1} 680.0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -60 0 0 {name=R14 w=1e-6 l=77e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -90 0 0 {name=l38 lab=n14}
+C {lab_pin.sym} 600 -30 0 0 {name=l39 lab=t13}
+T {segment, as R1} 680.0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -900 0 0 {name=RE2 w=1e-6 l=135e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -930 0 0 {name=l40 lab=vrefp}
+C {lab_pin.sym} 2100 -870 0 0 {name=l41 lab=n14}
+T {end resistor, as RE1} 2180.0 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -780 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -810 0 0 {name=l42 lab=t1}
+C {lab_pin.sym} 3600 -750 0 0 {name=l43 lab=0}
+T {2 pF, 36.5 um square: holds the tap while two plates connect to it, so the charge they draw in one lt phase moves it by a few mV and does not depend on the decisions} 3680.0 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -630 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -660 0 0 {name=l44 lab=t3}
+C {lab_pin.sym} 3600 -600 0 0 {name=l45 lab=0}
+T {tap decoupling, as C1} 3680.0 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -480 0 0 {name=C5 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -510 0 0 {name=l46 lab=t5}
+C {lab_pin.sym} 3600 -450 0 0 {name=l47 lab=0}
+T {tap decoupling, as C1} 3680.0 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -330 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -360 0 0 {name=l48 lab=t7}
+C {lab_pin.sym} 3600 -300 0 0 {name=l49 lab=0}
+T {tap decoupling, as C1} 3680.0 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -180 0 0 {name=C9 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -210 0 0 {name=l50 lab=t9}
+C {lab_pin.sym} 3600 -150 0 0 {name=l51 lab=0}
+T {tap decoupling, as C1} 3680.0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -30 0 0 {name=C11 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -60 0 0 {name=l52 lab=t11}
+C {lab_pin.sym} 3600 0 0 0 {name=l53 lab=0}
+T {tap decoupling, as C1} 3680.0 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 120 0 0 {name=C13 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 90 0 0 {name=l54 lab=t13}
+C {lab_pin.sym} 3600 150 0 0 {name=l55 lab=0}
+T {tap decoupling, as C1} 3680.0 100 0 0 0.2 0.2 {}

@@ -3,6 +3,7 @@ import math
 import re
 import sys
 from dataclasses import dataclass, replace
+from functools import lru_cache
 from pathlib import Path
 
 import control
@@ -10,6 +11,7 @@ import numpy as np
 from scipy import linalg, optimize, signal
 
 from nitdsm import kit
+from nitdsm.smallsignal import MeasurementError, loop_figures, margin, read_vectors
 
 CLOCK = 3.072e6
 PERIOD = 1 / CLOCK
@@ -24,29 +26,34 @@ THRESHOLD_SCALE = 0.8
 
 NTF_ORDER = 2
 NTF_H_INF = 2.0
+# The loop is fitted to a flatter NTF than the reference one, so that H_inf stays
+# within GRID_MAX_H_INF over the whole grid of RC and opamp speed.
+DESIGN_H_INF = 1.9
 ELD_FRACTION = 0.5
 DRIVER_DELAY = 5e-9
 
-# x1 runs at twice the first-cut swing: Rf Cx falls by half, which moves the zero
-# that Cx puts in the summer's 1/beta away from its crossover, and the loop then
-# keeps its NTF over the GBW spread.
-C1_SCALE = 4.0
-C2_START = 0.08
+# INT1's input pair puts about 3.4 pF on each virtual ground. Rin at half the first
+# cut keeps C1 well above that, so INT1 crosses near 5 MHz, and x1 at 1.25 times the
+# first-cut swing keeps Rf Cx and the summer's 1/beta low, so the summer settles the
+# Cx step over the whole GBW spread.
+C1_SCALE = 2.5
+C2_START = 0.12
 X2_TARGET_VPP = 0.5
 SCALING_PASSES = 2
-RIN = 100e3
+RIN = 50e3
 RU = 7 * RIN
 R2 = 550e3
 # a low Rf keeps Cx large against the summing node's own capacitance
-RF = 125e3 * THRESHOLD_SCALE
+RF = 75e3 * THRESHOLD_SCALE
 RESISTOR_WIDTH = 1e-6
 SEGMENTS = {"rin": 4, "ru": 8, "r2": 4, "rff1": 4, "rff2": 4, "rf": 4}
 RESISTORS = ("rin", "ru", "r2", "rff1", "rff2", "rf")
-CAPACITORS = ("c1", "c2", "cx")
+CAPACITORS = ("c1", "c2", "cx", "cvg")
 DAC_ELEMENTS = 7
 GEOMETRY_GRID = 5e-9
 
-SLOW_CORNER = {"res": "wcs", "cap": "wcs", "temperature": -40.0}
+# the capacitor across integrator2's virtual grounds holds its feedback factor near 0.48
+CROSS_SHARE = 0.5
 
 H_INF_TOLERANCE = 0.1
 INBAND_TOLERANCE_DB = 1.0
@@ -70,6 +77,7 @@ SUBSTEPS = 8
 GRID_SUBSTEPS = 4
 SPREAD_WINDOW = (65, 320)
 
+ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = Path("spice/loop_values.spice")
 COMMAND = "PYTHONPATH=python python3 -m nitdsm.loopfilter"
 
@@ -78,33 +86,154 @@ def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def _check_numbers(item, names):
+    for name in names:
+        if not _finite(getattr(item, name)):
+            raise ValueError(f"{type(item).__name__.lower()} {name} must be a finite number, not {getattr(item, name)!r}")
+
+
+# corners of the kit's passives, as the sign-off corners set them
+
+CORNERS = ("typical", "slow", "fast")
+CORNER_PASSIVES = {"typical": ("typ", "typ", 27.0), "slow": ("wcs", "wcs", -40.0), "fast": ("bcs", "bcs", 125.0)}
+FIT_CORNER = "typical"
+
+
+# opamp figures from the loop benches
+
+STAGES = ("int1", "int2", "summer")
+BENCHES = {"int1": "int1_loop", "int2": "int2_loop", "summer": "summer_loop"}
+
+
 @dataclass(frozen=True)
-class Opamp:
-    gbw_slow: float
+class Figures:
     gain_db: float
-    input_capacitance: float
+    gbw: float
+    crossover: float
+    pm_deg: float
+    beta: float
 
     def __post_init__(self):
-        for name in ("gbw_slow", "gain_db", "input_capacitance"):
-            if not _finite(getattr(self, name)):
-                raise ValueError(f"opamp {name} must be a finite number, not {getattr(self, name)!r}")
-        if self.gbw_slow <= 0 or self.gain_db <= 0 or self.input_capacitance < 0:
+        _check_numbers(self, ("gain_db", "gbw", "crossover", "pm_deg", "beta"))
+        if min(self.gain_db, self.gbw, self.crossover, self.pm_deg, self.beta) <= 0 or self.beta >= 1:
+            raise ValueError(f"bench figures out of range: {self}")
+
+
+# Loop-bench figures on the schematic, from `signoff sim signoff/nitdsm.toml BENCH
+# --corner CORNER` with the loop values of MEASURED_WITH, as `--figures` reads them
+# from each run's folder (build/signoff/nitdsm.sim.BENCH/spec/BENCH/CORNER).
+MEASURED = {
+    "typical": {
+        "int1": Figures(gain_db=61.74, gbw=13.38e6, crossover=4.849e6, pm_deg=72.57, beta=0.3915),
+        "int2": Figures(gain_db=42.99, gbw=11.53e6, crossover=7.244e6, pm_deg=84.20, beta=0.4794),
+        "summer": Figures(gain_db=61.44, gbw=21.85e6, crossover=5.827e6, pm_deg=61.29, beta=0.1719),
+    },
+    "slow": {
+        "int1": Figures(gain_db=63.39, gbw=10.22e6, crossover=3.883e6, pm_deg=72.59, beta=0.4271),
+        "int2": Figures(gain_db=45.07, gbw=8.21e6, crossover=5.642e6, pm_deg=90.97, beta=0.4835),
+        "summer": Figures(gain_db=62.43, gbw=15.84e6, crossover=4.550e6, pm_deg=69.33, beta=0.1870),
+    },
+    "fast": {
+        "int1": Figures(gain_db=60.13, gbw=18.32e6, crossover=6.275e6, pm_deg=73.27, beta=0.3519),
+        "int2": Figures(gain_db=40.30, gbw=15.30e6, crossover=8.722e6, pm_deg=75.70, beta=0.4726),
+        "summer": Figures(gain_db=58.56, gbw=28.46e6, crossover=6.990e6, pm_deg=52.51, beta=0.1620),
+    },
+}
+
+
+def gain_bandwidth(frequency, gain):
+    # DC gain times the frequency where the gain has fallen 3 dB, interpolated on log scales
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if magnitude.shape != frequency.shape or magnitude.size < 2 or not np.all(np.isfinite(magnitude)) \
+            or np.any(magnitude <= 0):
+        raise ValueError("the gain must be finite and nonzero, one value a frequency")
+    corner = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < corner)
+    if below.size == 0:
+        raise ValueError("the gain does not fall 3 dB inside the sweep")
+    k = below[0]
+    share = math.log(magnitude[k - 1] / corner) / math.log(magnitude[k - 1] / magnitude[k])
+    pole = math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+    return float(magnitude[0] * pole)
+
+
+def run_figures(folder):
+    folder = Path(folder)
+    figures = loop_figures(folder)
+    if "a0_db" not in figures:
+        raise MeasurementError("loop_dm_v.txt holds no opamp input, so the gain is unknown")
+    frequency, (output, _, difference) = read_vectors(folder / "loop_dm_v.txt", 3)
+    return Figures(gain_db=figures["a0_db"], gbw=gain_bandwidth(frequency, output / difference),
+                   crossover=figures["ugf_dm_hz"], pm_deg=figures["pm_deg"], beta=figures["beta"])
+
+
+def _series(first, second):
+    a1, b1, c1, d1 = first
+    a2, b2, c2, d2 = second
+    a = np.block([[a1, np.zeros((len(a1), len(a2)))], [np.outer(b2, c1), a2]])
+    return a, np.concatenate([b1, b2 * d1]), np.concatenate([d2 * c1, c2]), d2 * d1
+
+
+@dataclass(frozen=True)
+class Opamp:
+    gain_db: float
+    gbw: float
+    rc: float
+    input_capacitance: float
+    lead: float = 0.0
+    lag: float = 0.0
+    delay: float = 0.0
+
+    def __post_init__(self):
+        _check_numbers(self, ("gain_db", "gbw", "rc", "input_capacitance", "lead", "lag", "delay"))
+        if self.gbw <= 0 or self.gain_db <= 0 or self.rc <= 0:
+            raise ValueError(f"opamp values out of range: {self}")
+        if min(self.input_capacitance, self.lead, self.lag, self.delay) < 0 or self.lead >= self.tau:
             raise ValueError(f"opamp values out of range: {self}")
 
     @property
     def gain(self):
         return 10 ** (self.gain_db / 20)
 
+    @property
+    def tau(self):
+        return self.gain / (2 * math.pi * self.gbw)
+
+    def faster(self, factor):
+        # the same circuit on a time scale shorter by factor
+        return replace(self, gbw=self.gbw * factor, lead=self.lead / factor, lag=self.lag / factor,
+                       delay=self.delay / factor)
+
+    def response(self, s):
+        # A0 (1 + s lead) / ((1 + s tau)(1 + s lag)), times the first-order all-pass of the delay
+        return (self.gain * (1 + s * self.lead) / ((1 + s * self.tau) * (1 + s * self.lag))
+                * (1 - s * self.delay / 2) / (1 + s * self.delay / 2))
+
+    def state_space(self):
+        # with a lag the lead rides on its pole; without one it is a feedthrough of A0 lead / tau
+        if self.lag > 0:
+            dominant = (np.array([[-1 / self.tau]]), np.array([self.gain / self.tau]), np.array([1.0]), 0.0)
+            second = (np.array([[-1 / self.lag]]), np.array([1 / self.lag]), np.array([1 - self.lead / self.lag]),
+                      self.lead / self.lag)
+            block = _series(dominant, second)
+        else:
+            block = (np.array([[-1 / self.tau]]), np.array([self.gain * (1 - self.lead / self.tau) / self.tau]),
+                     np.array([1.0]), self.gain * self.lead / self.tau)
+        if self.delay > 0:
+            rate = 2 / self.delay
+            block = _series(block, (np.array([[-rate]]), np.array([rate]), np.array([2.0]), -1.0))
+        return block
+
 
 @dataclass(frozen=True)
 class Opamps:
-    int1: Opamp = Opamp(8e6, 60.0, 0.3e-12)
-    int2: Opamp = Opamp(5e6, 60.0, 0.05e-12)
-    summer: Opamp = Opamp(17e6, 60.0, 0.05e-12)
+    int1: Opamp
+    int2: Opamp
+    summer: Opamp
 
     def scaled(self, name, factor):
-        opamp = getattr(self, name)
-        return replace(self, **{name: replace(opamp, gbw_slow=opamp.gbw_slow * factor)})
+        return replace(self, **{name: getattr(self, name).faster(factor)})
 
 
 @dataclass(frozen=True)
@@ -118,6 +247,7 @@ class Design:
     rff2: float
     rf: float
     cx: float
+    cvg: float
 
     def __post_init__(self):
         for name, value in self.values().items():
@@ -126,6 +256,10 @@ class Design:
 
     def values(self):
         return {name: float(getattr(self, name)) for name in self.__dataclass_fields__}
+
+
+MEASURED_WITH = Design(rin=49998.6, ru=349998, c1=2.60437e-12, r2=550000, c2=6.33717e-12, rff1=113252, rff2=32512.8,
+                       rf=59997.8, cx=1.54256e-12, cvg=3.16825e-12)
 
 
 # connections of integrator1, integrator2 and summer
@@ -146,6 +280,11 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Wire:
+    node: str
+
+
+@dataclass(frozen=True)
 class Amplifier:
     name: str
     inp: str
@@ -154,21 +293,30 @@ class Amplifier:
     outm: str
 
 
-LOOP = (
+INTEGRATOR1 = (
     Resistor("rin", "inp", "int1.vgm"),
     Resistor("rin", "inm", "int1.vgp"),
     Resistor("ru", "dac.p", "int1.vgp", copies=DAC_ELEMENTS),
     Resistor("ru", "dac.m", "int1.vgm", copies=DAC_ELEMENTS),
     Capacitor("c1", "int1.vgm", "x1p"),
     Capacitor("c1", "int1.vgp", "x1m"),
+    Wire("int1.vgp"),
+    Wire("int1.vgm"),
     Amplifier("int1", inp="int1.vgp", inm="int1.vgm", outp="x1p", outm="x1m"),
+)
 
+INTEGRATOR2 = (
     Resistor("r2", "x1p", "int2.vgm"),
     Resistor("r2", "x1m", "int2.vgp"),
     Capacitor("c2", "int2.vgm", "x2p"),
     Capacitor("c2", "int2.vgp", "x2m"),
+    Capacitor("cvg", "int2.vgp", "int2.vgm"),
+    Wire("int2.vgp"),
+    Wire("int2.vgm"),
     Amplifier("int2", inp="int2.vgp", inm="int2.vgm", outp="x2p", outm="x2m"),
+)
 
+SUMMER = (
     Resistor("rff1", "x1p", "sum.vsm"),
     Resistor("rff1", "x1m", "sum.vsp"),
     Capacitor("cx", "x1p", "sum.vsm"),
@@ -177,8 +325,17 @@ LOOP = (
     Resistor("rff2", "x2m", "sum.vsm"),
     Resistor("rf", "sum.vsm", "yp"),
     Resistor("rf", "sum.vsp", "ym"),
+    Wire("sum.vsp"),
+    Wire("sum.vsm"),
     Amplifier("summer", inp="sum.vsp", inm="sum.vsm", outp="yp", outm="ym"),
 )
+
+LOOP = INTEGRATOR1 + INTEGRATOR2 + SUMMER
+
+# Each stage as its loop bench has it, with every other stage's output at a fixed
+# potential. The next stage's load draws nothing from an ideal output, and its effect
+# on the opamp is in the bench's figures.
+BENCH_LOOPS = {"int1": INTEGRATOR1, "int2": INTEGRATOR2, "summer": SUMMER}
 
 # A selected element drives its p end to vrefp, so the mean of the p ends
 # moves by +FS/2 for each unit of the DAC level v and the m ends mirror it.
@@ -197,6 +354,14 @@ for _positive, _negative in (("inp", "inm"), ("dac.p", "dac.m"), ("int1.vgp", "i
     MIRROR[_positive] = _negative
     MIRROR[_negative] = _positive
 
+# Wire loads that the cells estimate with cparasitic, by node. Those on the outputs
+# are left out, because the opamps' outputs are ideal sources.
+CELLS = {
+    "integrator1": {"vgp": "int1.vgp", "vgm": "int1.vgm", "outp": None, "outm": None},
+    "integrator2": {"vgp": "int2.vgp", "vgm": "int2.vgm", "outp": None, "outm": None},
+    "summer": {"vsp": "sum.vsp", "vsm": "sum.vsm", "outp": None, "outm": None},
+}
+
 
 # ideal loop
 
@@ -210,6 +375,10 @@ def synthesize_ntf(order=NTF_ORDER, h_inf=NTF_H_INF):
     cutoff = optimize.brentq(excess, 1e-4, 0.999, xtol=1e-14)
     _, poles, _ = signal.butter(order, cutoff, "high", output="zpk")
     return control.tf(zeros, np.real(np.poly(poles)), True)
+
+
+def design_ntf():
+    return synthesize_ntf(h_inf=DESIGN_H_INF)
 
 
 def ntf_denominator(ntf):
@@ -285,9 +454,12 @@ def kit_models():
     return _KIT["rppd"], _KIT["cmim"]
 
 
-def slow_rc():
+def corner_rc(corner):
+    if corner not in CORNER_PASSIVES:
+        raise ValueError(f"no corner {corner!r}")
     rppd, cmim = kit_models()
-    return rppd.ratio(SLOW_CORNER["res"], SLOW_CORNER["temperature"]) * cmim.ratio(SLOW_CORNER["cap"])
+    res, cap, temperature = CORNER_PASSIVES[corner]
+    return rppd.ratio(res, temperature) * cmim.ratio(cap)
 
 
 def segment_capacitance(resistance, segments):
@@ -300,6 +472,22 @@ def line_delay(resistance, segments):
     return resistance * segment_capacitance(resistance, segments) * segments / 6
 
 
+@lru_cache(maxsize=None)
+def wire_loads(folder=ROOT / "spice"):
+    loads = {}
+    for cell, ports in CELLS.items():
+        path = Path(folder) / f"{cell}.spice"
+        for port, value in re.findall(r"^x\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", path.read_text(), re.M | re.I):
+            if port.lower() not in ports:
+                raise ValueError(f"{path.name} puts a wire load on {port}, which the loop model does not have")
+            if ports[port.lower()]:
+                loads[ports[port.lower()]] = spice_number(value)
+    missing = [node for ports in CELLS.values() for node in ports.values() if node and node not in loads]
+    if missing:
+        raise ValueError(f"no wire load for {', '.join(missing)} in {folder}")
+    return loads
+
+
 # circuit model
 
 @dataclass(frozen=True)
@@ -309,9 +497,7 @@ class Conditions:
     driver_delay: float = DRIVER_DELAY
 
     def __post_init__(self):
-        for name in ("rc", "product", "driver_delay"):
-            if not _finite(getattr(self, name)):
-                raise ValueError(f"condition {name} must be a finite number, not {getattr(self, name)!r}")
+        _check_numbers(self, ("rc", "product", "driver_delay"))
         if self.rc <= 0 or self.product <= 0 or self.driver_delay < 0:
             raise ValueError(f"conditions out of range: {self}")
 
@@ -340,14 +526,30 @@ class Loop:
         return phi1, gamma1, phi2, gamma2
 
 
-def gbw(opamp, conditions):
-    # the bias and the Miller capacitors track the loop's resistors and capacitors,
-    # so the block runs give a GBW x RC product that the grid spreads by its factor
-    return opamp.gbw_slow * slow_rc() * conditions.product / conditions.rc
+def at_conditions(opamp, conditions):
+    # The bias and the Miller capacitors track the loop's resistors and capacitors,
+    # so GBW x RC holds what the bench gave at the opamp's corner, times the grid's factor.
+    return opamp.faster(conditions.product * opamp.rc / conditions.rc)
 
 
-def build(design, opamps=Opamps(), conditions=Conditions(), netlist=LOOP):
+def default_opamps(opamps):
+    return measured_opamps(FIT_CORNER) if opamps is None else opamps
+
+
+@dataclass
+class Network:
+    names: list
+    unknown: list
+    known: list
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    amplifiers: list
+    mirror: dict
+
+
+def assemble(design, opamps, conditions, netlist, grounded=()):
     values = design.values()
+    wires = wire_loads()
     # the RC spread is shared evenly by the rppd and cap_cmim; their parasitics stay nominal
     resistor_scale = math.sqrt(conditions.rc)
     capacitor_scale = math.sqrt(conditions.rc)
@@ -382,25 +584,28 @@ def build(design, opamps=Opamps(), conditions=Conditions(), netlist=LOOP):
                 capacitors.append((chain[k + 1], "0", shunt / 2))
         elif isinstance(element, Capacitor):
             capacitors.append((element.a, element.b, values[element.value] * capacitor_scale))
+        elif isinstance(element, Wire):
+            if element.node not in wires:
+                raise ValueError(f"no wire load for {element.node}")
+            capacitors.append((element.node, "0", wires[element.node]))
         elif isinstance(element, Amplifier):
-            opamp = getattr(opamps, element.name)
+            opamp = at_conditions(getattr(opamps, element.name), conditions)
             amplifiers.append((element, opamp))
             capacitors.append((element.inp, "0", opamp.input_capacitance))
             capacitors.append((element.inm, "0", opamp.input_capacitance))
         else:
             raise TypeError(f"unknown element {element!r}")
 
-    driven = {"0"} | set(SOURCES)
-    for element, _ in amplifiers:
-        driven |= {element.outp, element.outm}
+    outputs = {node for element, _ in amplifiers for node in (element.outp, element.outm)}
+    driven = {"0"} | set(SOURCES) | set(grounded) | outputs
     names = sorted({node for a, b, _ in resistors + capacitors for node in (a, b)} | driven)
     for element, _ in amplifiers:
         for node in (element.inp, element.inm):
             if node in driven:
                 raise ValueError(f"amplifier {element.name} input {node} is a driven node")
     index = {name: k for k, name in enumerate(names)}
-    count = len(names)
 
+    count = len(names)
     conductance = np.zeros((count, count))
     capacitance = np.zeros((count, count))
     for matrix, items, convert in ((conductance, resistors, lambda r: 1 / r), (capacitance, capacitors, lambda c: c)):
@@ -412,67 +617,81 @@ def build(design, opamps=Opamps(), conditions=Conditions(), netlist=LOOP):
             matrix[i, j] -= g
             matrix[j, i] -= g
 
-    unknown = [index[name] for name in names if name not in driven]
-    known = [index[name] for name in names if name in driven]
-    amplifier_count = len(amplifiers)
+    return Network(
+        names=names,
+        unknown=[index[name] for name in names if name not in driven],
+        known=[index[name] for name in names if name in driven],
+        conductance=conductance,
+        capacitance=capacitance,
+        amplifiers=amplifiers,
+        mirror=mirror,
+    )
 
-    # known nodes from the amplifier states w and the inputs (u, v); each output
-    # sits at +w/2 and -w/2 around its ideal common mode
-    from_state = np.zeros((count, amplifier_count))
+
+def build(design, opamps=None, conditions=Conditions(), netlist=LOOP):
+    network = assemble(design, default_opamps(opamps), conditions, netlist)
+    names = network.names
+    unknown, known = network.unknown, network.known
+    index = {name: k for k, name in enumerate(names)}
+    position = {node: k for k, node in enumerate(unknown)}
+
+    # Each output pair is an ideal source at +-out/2, where the opamp's own states z
+    # follow dz/dt = Az z + Bz vd and out = Cz z + Dz vd. Stacked over the opamps, the
+    # driven nodes are S z + F v + I (u, v) for the undriven node voltages v.
+    blocks = [opamp.state_space() for _, opamp in network.amplifiers]
+    sizes = [len(block[1]) for block in blocks]
+    states = sum(sizes)
+    count = len(names)
+    from_state = np.zeros((count, states))
     from_input = np.zeros((count, 2))
-    for k, (element, _) in enumerate(amplifiers):
-        from_state[index[element.outp], k] = 0.5
-        from_state[index[element.outm], k] = -0.5
+    feedthrough = np.zeros((count, len(unknown)))
+    own = np.zeros((states, states))
+    sense = np.zeros((states, len(unknown)))
+    state_names = []
+    first = 0
+    for (element, _), (a_z, b_z, c_z, d_z), size in zip(network.amplifiers, blocks, sizes):
+        span = slice(first, first + size)
+        difference = np.zeros(len(unknown))
+        difference[position[index[element.inp]]] = 1.0
+        difference[position[index[element.inm]]] = -1.0
+        for node, sign in ((element.outp, 0.5), (element.outm, -0.5)):
+            from_state[index[node], span] = sign * c_z
+            feedthrough[index[node]] = sign * d_z * difference
+        own[span, span] = a_z
+        sense[span] = np.outer(b_z, difference)
+        state_names += [f"{element.name}.{k}" for k in range(size)]
+        first += size
     for name, (signal_name, weight) in SOURCES.items():
         from_input[index[name], 0 if signal_name == "u" else 1] = weight
 
-    # dw/dt = (A0 (v(inp) - v(inm)) - w) / tau
-    sense = np.zeros((amplifier_count, count))
-    leak = np.zeros(amplifier_count)
-    for k, (element, opamp) in enumerate(amplifiers):
-        tau = opamp.gain / (2 * math.pi * gbw(opamp, conditions))
-        sense[k, index[element.inp]] = opamp.gain / tau
-        sense[k, index[element.inm]] = -opamp.gain / tau
-        leak[k] = -1 / tau
-
-    if np.any(capacitance[np.ix_(unknown, known)] @ from_input[known]):
+    c_uu = network.capacitance[np.ix_(unknown, unknown)]
+    c_uk = network.capacitance[np.ix_(unknown, known)]
+    g_uu = network.conductance[np.ix_(unknown, unknown)]
+    g_uk = network.conductance[np.ix_(unknown, known)]
+    if np.any(c_uk @ from_input[known]):
         raise ValueError("a capacitor joins an undriven node to an input source")
+    state_k, feed_k, input_k = from_state[known], feedthrough[known], from_input[known]
 
-    c_uu = capacitance[np.ix_(unknown, unknown)]
-    c_uk = capacitance[np.ix_(unknown, known)]
-    g_uu = conductance[np.ix_(unknown, unknown)]
-    g_uk = conductance[np.ix_(unknown, known)]
-    state_k = from_state[known]
-    input_k = from_input[known]
-    sense_u = sense[:, unknown]
-    sense_k = sense[:, known]
-
-    dw_v = sense_u
-    dw_w = sense_k @ state_k + np.diag(leak)
-    dw_i = sense_k @ input_k
-
-    inverse = np.linalg.inv(c_uu)
-    feedback = c_uk @ state_k
+    # C_uu dv/dt + C_uk d(S z + F v)/dt + G_uu v + G_uk (S z + F v + I u) = 0
+    inverse = np.linalg.inv(c_uu + c_uk @ feed_k)
     a = np.block([
-        [inverse @ (-g_uu - feedback @ dw_v), inverse @ (-g_uk @ state_k - feedback @ dw_w)],
-        [dw_v, dw_w],
+        [-inverse @ (g_uu + g_uk @ feed_k + c_uk @ state_k @ sense), -inverse @ (g_uk @ state_k + c_uk @ state_k @ own)],
+        [sense, own],
     ])
-    b = np.vstack([inverse @ (-g_uk @ input_k - feedback @ dw_i), dw_i])
+    b = np.vstack([-inverse @ g_uk @ input_k, np.zeros((states, 2))])
 
-    a, b, basis = differential(a, b, [names[k] for k in unknown], mirror, amplifier_count)
+    a, b, basis = differential(a, b, [names[k] for k in unknown], network.mirror, states)
 
     outputs = {}
     for name, (positive, negative) in OUTPUTS.items():
-        row = np.zeros(basis.shape[0])
+        row = np.zeros(len(unknown) + states)
         for node, sign in ((positive, 1), (negative, -1)):
-            if node in driven:
-                row[len(unknown):] += sign * from_state[index[node]]
-            else:
-                row[unknown.index(index[node])] += sign
+            row[len(unknown):] += sign * from_state[index[node]]
+            row[:len(unknown)] += sign * feedthrough[index[node]]
         outputs[name] = row @ basis
-    state_names = [names[k] for k in unknown] + [element.name for element, _ in amplifiers]
-    state_names = [state_names[int(np.argmax(column))] for column in basis.T]
-    return Loop(a=a, b=b, outputs=outputs, delay=conditions.delay, nodes=state_names)
+    names_of_states = [names[k] for k in unknown] + state_names
+    names_of_states = [names_of_states[int(np.argmax(np.abs(column)))] for column in basis.T]
+    return Loop(a=a, b=b, outputs=outputs, delay=conditions.delay, nodes=names_of_states)
 
 
 def differential(a, b, unknown, mirror, amplifier_count):
@@ -506,6 +725,95 @@ def differential(a, b, unknown, mirror, amplifier_count):
     return reduced, projection @ b, basis
 
 
+# loop benches
+
+@dataclass
+class BenchResponse:
+    frequencies: np.ndarray
+    loop_gain: np.ndarray
+    beta: np.ndarray
+
+
+def bench(design, opamps, conditions, stage, frequencies):
+    # The loop is broken at the opamp's output source, which for an ideal source is
+    # what the bench's probe reads, and every stage outside the bench sits at a fixed potential.
+    netlist = BENCH_LOOPS[stage]
+    present = {element.name for element in netlist if isinstance(element, Amplifier)}
+    grounded = [node for element in LOOP if isinstance(element, Amplifier) and element.name not in present
+                for node in (element.outp, element.outm)]
+    network = assemble(design, opamps, conditions, netlist, grounded)
+    ((element, opamp),) = network.amplifiers
+    position = {node: k for k, node in enumerate(network.unknown)}
+    positive = position[network.names.index(element.inp)]
+    negative = position[network.names.index(element.inm)]
+
+    drive = np.zeros(len(network.names))
+    drive[network.names.index(element.outp)] = 0.5
+    drive[network.names.index(element.outm)] = -0.5
+    drive = drive[network.known]
+    unknown, known = network.unknown, network.known
+    g_uu = network.conductance[np.ix_(unknown, unknown)]
+    c_uu = network.capacitance[np.ix_(unknown, unknown)]
+    g_uk = network.conductance[np.ix_(unknown, known)]
+    c_uk = network.capacitance[np.ix_(unknown, known)]
+
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    beta = []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        voltages = np.linalg.solve(g_uu + s * c_uu, -(g_uk + s * c_uk) @ drive)
+        beta.append(voltages[negative] - voltages[positive])
+    beta = np.array(beta)
+    return BenchResponse(frequencies, opamp.response(2j * math.pi * frequencies) * beta, beta)
+
+
+def bench_figures(design, opamps, stage, rc):
+    frequencies = np.logspace(0, 9, 901)
+    response = bench(design, opamps, Conditions(rc=rc), stage, frequencies)
+    pm, crossover = margin(frequencies, response.loop_gain)
+    return {"crossover": crossover, "pm_deg": pm,
+            "beta": float(np.interp(math.log(crossover), np.log(frequencies), np.abs(response.beta)))}
+
+
+def calibrate(stage, figures, rc, design=MEASURED_WITH):
+    # The input capacitance sets the feedback factor at the crossover. A real zero
+    # (ota_n's lead) or pole then sets the loop gain there to one, and the delay's
+    # all-pass takes the phase that is left to the bench's margin.
+    conditions = Conditions(rc=rc)
+
+    def at_crossover(input_capacitance):
+        opamp = Opamp(figures.gain_db, figures.gbw, rc, input_capacitance)
+        # every stage gets the trial opamp; the bench holds only its own
+        return bench(design, Opamps(opamp, opamp, opamp), conditions, stage, figures.crossover)
+
+    def excess_beta(capacitance):
+        return abs(at_crossover(capacitance).beta[0]) - figures.beta
+
+    if excess_beta(0.0) < 0:
+        raise ValueError(f"{stage}: a feedback factor of {figures.beta} is above what its passives give")
+    capacitance = optimize.brentq(excess_beta, 0.0, 100e-12, xtol=1e-17)
+
+    omega = 2 * math.pi * figures.crossover
+    loop_gain = at_crossover(capacitance).loop_gain[0]
+    magnitude = abs(loop_gain)
+    if magnitude < 1:
+        lead, lag = math.sqrt(magnitude**-2 - 1) / omega, 0.0
+    else:
+        lead, lag = 0.0, math.sqrt(magnitude**2 - 1) / omega
+    phase = math.degrees(np.angle(loop_gain) + math.atan(omega * lead) - math.atan(omega * lag))
+    shift = phase + 180 - figures.pm_deg
+    if not 0 <= shift < 180:
+        raise ValueError(f"{stage}: the bench's phase margin asks for a delay of {shift:.1f} degrees")
+    delay = 2 * math.tan(math.radians(shift) / 2) / omega
+    return Opamp(figures.gain_db, figures.gbw, rc, capacitance, lead, lag, delay)
+
+
+@lru_cache(maxsize=None)
+def measured_opamps(corner):
+    if corner not in MEASURED:
+        raise ValueError(f"no bench figures at corner {corner!r}")
+    rc = corner_rc(corner)
+    return Opamps(**{stage: calibrate(stage, MEASURED[corner][stage], rc) for stage in STAGES})
 
 
 # sampled loop, with v in DAC levels and y in units of the quantizer's full scale
@@ -580,8 +888,9 @@ def equivalent_coefficients(loop, samples=16, delay=ELD_FRACTION):
 
 # design
 
-def first_cut(c2_scale, coefficients=None, c1_scale=C1_SCALE):
-    coefficients = ideal_coefficients() if coefficients is None else coefficients
+def first_cut(c2_scale, coefficients=None, c1_scale=None):
+    coefficients = ideal_coefficients(design_ntf()) if coefficients is None else coefficients
+    c1_scale = C1_SCALE if c1_scale is None else c1_scale
     return Design(
         rin=RIN,
         ru=RU,
@@ -592,11 +901,13 @@ def first_cut(c2_scale, coefficients=None, c1_scale=C1_SCALE):
         rff1=RF * c1_scale / (THRESHOLD_SCALE * coefficients["l1"]),
         rff2=RF * c1_scale * c2_scale / (THRESHOLD_SCALE * coefficients["l2"]),
         cx=coefficients["k0"] * PERIOD * THRESHOLD_SCALE / (RF * c1_scale),
+        cvg=CROSS_SHARE * PERIOD / (c2_scale * R2),
     )
 
 
-def fit(design, opamps=Opamps(), conditions=Conditions(), netlist=LOOP):
-    target = impulse(synthesize_ntf(), FIT_SAMPLES)
+def fit(design, opamps=None, conditions=Conditions(), netlist=LOOP):
+    opamps = default_opamps(opamps)
+    target = impulse(design_ntf(), FIT_SAMPLES)
 
     def trial(logs):
         return replace(design, **{name: float(value) for name, value in zip(FITTED, np.exp(logs))})
@@ -653,9 +964,10 @@ class Synthesis:
     geometry: Geometry
 
 
-def synthesize(opamps=Opamps(), driver_delay=DRIVER_DELAY):
+def synthesize(opamps=None, driver_delay=DRIVER_DELAY):
+    opamps = default_opamps(opamps)
     conditions = Conditions(driver_delay=driver_delay)
-    coefficients = ideal_coefficients()
+    coefficients = ideal_coefficients(design_ntf())
     c2_scale = C2_START
     for _ in range(SCALING_PASSES):
         design, _ = fit(first_cut(c2_scale, coefficients), opamps, conditions)
@@ -733,7 +1045,7 @@ def simulate(loop, inputs, substeps=0, offsets=None):
     return Run(codes=codes, peaks=peaks, overload=overload)
 
 
-def simulate_codes(vin_fs, clocks, design, opamps=Opamps(), conditions=Conditions(), offsets=None):
+def simulate_codes(vin_fs, clocks, design, opamps=None, conditions=Conditions(), offsets=None):
     if not _finite(vin_fs) or abs(vin_fs) > 1:
         raise ValueError(f"vin_fs must be a number within full scale, not {vin_fs!r}")
     if not isinstance(clocks, int) or isinstance(clocks, bool) or clocks < 1:
@@ -764,7 +1076,7 @@ def read_include(path=INCLUDE):
     return Design(**{name: spice_number(values[name]) for name in Design.__dataclass_fields__})
 
 
-def behavioural_codes(vin_fs, clocks, include=INCLUDE, opamps=Opamps(), conditions=Conditions()):
+def behavioural_codes(vin_fs, clocks, include=INCLUDE, opamps=None, conditions=Conditions()):
     return simulate_codes(vin_fs, clocks, read_include(include), opamps, conditions)
 
 
@@ -806,21 +1118,22 @@ class Point:
     peaks: dict
     overload: float
     margin: float
+    corner: str = FIT_CORNER
 
     @property
     def holds(self):
         return self.pole_radius < 1 and self.h_inf <= GRID_MAX_H_INF and self.margin >= RAIL_MARGIN
 
 
-def evaluate(design, opamps, conditions, netlist=LOOP, substeps=GRID_SUBSTEPS):
+def evaluate(design, opamps, conditions, netlist=LOOP, substeps=GRID_SUBSTEPS, corner=FIT_CORNER):
     loop = build(design, opamps, conditions, netlist)
     figures = ntf_figures(loop)
     if figures["pole_radius"] >= 1:
         return Point(conditions.rc, conditions.product, math.inf, figures["pole_radius"], math.inf,
-                     {name: math.inf for name in OUTPUTS}, math.inf, -math.inf)
+                     {name: math.inf for name in OUTPUTS}, math.inf, -math.inf, corner)
     run = simulate(loop, sine(SWING_LEVEL_DB), substeps=substeps)
     return Point(conditions.rc, conditions.product, figures["h_inf"], figures["pole_radius"], figures["inband_db"],
-                 run.peaks, run.overload, smallest_margin(run.peaks, SWING_VDD))
+                 run.peaks, run.overload, smallest_margin(run.peaks, SWING_VDD), corner)
 
 
 def worst(points):
@@ -858,17 +1171,20 @@ class Check:
                 and all(point.holds for point in self.grid))
 
 
-def check(design, opamps=Opamps(), driver_delay=DRIVER_DELAY, netlist=LOOP, grid=True):
+def check(design, opamps=None, driver_delay=DRIVER_DELAY, netlist=LOOP, grid=True):
+    opamps = default_opamps(opamps)
     nominal_conditions = Conditions(driver_delay=driver_delay)
     nominal = evaluate(design, opamps, nominal_conditions, netlist, substeps=SUBSTEPS)
     coefficients = equivalent_coefficients(build(design, opamps, nominal_conditions, netlist))
     swing = evaluate(design, opamps, Conditions(rc=SWING_RC, driver_delay=driver_delay), netlist, substeps=SUBSTEPS)
     points = []
     if grid:
-        for rc in GRID_RC:
-            for product in GRID_PRODUCT:
-                points.append(evaluate(design, opamps, Conditions(rc, product, driver_delay), netlist))
-    return Check(target=transfer_figures(synthesize_ntf()), nominal=nominal, coefficients=coefficients,
+        for corner in CORNERS:
+            for rc in GRID_RC:
+                for product in GRID_PRODUCT:
+                    points.append(evaluate(design, measured_opamps(corner), Conditions(rc, product, driver_delay),
+                                           netlist, corner=corner))
+    return Check(target=transfer_figures(design_ntf()), nominal=nominal, coefficients=coefficients,
                  swing=swing, grid=points)
 
 
@@ -881,17 +1197,15 @@ def _engineering(value, unit=""):
     return f"{value:.6g}{unit}"
 
 
-def include_text(synthesis, opamps=Opamps(), driver_delay=DRIVER_DELAY):
+def include_text(synthesis, driver_delay=DRIVER_DELAY):
     design = synthesis.design
     geometry = synthesis.geometry
     lines = [
         "* loop filter component values, generated by python/nitdsm/loopfilter.py; do not edit",
         f"* rewrite with: {COMMAND}",
-        f"* opamp GBW at the slow corner: int1 {opamps.int1.gbw_slow / 1e6:g} MHz, int2 {opamps.int2.gbw_slow / 1e6:g} MHz, "
-        f"summer {opamps.summer.gbw_slow / 1e6:g} MHz; gain {opamps.int1.gain_db:g}, {opamps.int2.gain_db:g}, "
-        f"{opamps.summer.gain_db:g} dB; DAC driver delay {driver_delay * 1e9:g} ns",
+        f"* fitted to the opamps' loop-bench figures at the {FIT_CORNER} corner; DAC driver delay {driver_delay * 1e9:g} ns",
         "* rppd of width res_w: ru is 8 series segments of ru_l, every other resistor 4 segments of its *_l",
-        "* cap_cmim: one square of side *_w per side",
+        "* cap_cmim: one square of side *_w per side, and one of side cvg_w across integrator2's virtual grounds",
         f".param res_w={_engineering(RESISTOR_WIDTH)}",
         ".param " + " ".join(f"{name}_l={geometry.lengths[name] * 1e6:.3f}u" for name in RESISTORS),
         ".param " + " ".join(f"{name}_w={geometry.sides[name] * 1e6:.3f}u" for name in CAPACITORS),
@@ -904,35 +1218,48 @@ def include_text(synthesis, opamps=Opamps(), driver_delay=DRIVER_DELAY):
 
 # report
 
-def report(synthesis, result, opamps, driver_delay, stream=sys.stdout):
+def report(synthesis, result, driver_delay, stream=sys.stdout):
     def say(text=""):
         print(text, file=stream)
 
-    ntf = synthesize_ntf()
-    denominator = ntf_denominator(ntf)
-    ideal = synthesis.coefficients
+    reference = synthesize_ntf()
+    known = ideal_coefficients(reference)
+    denominator = ntf_denominator(reference)
+    say(f"reference NTF: zeros at DC, denominator 1 {denominator[1]:+.4f} z^-1 {denominator[2]:+.4f} z^-2, "
+        f"H_inf {transfer_figures(reference)['h_inf']:.3f}; ideal loop (unit integrators, NRZ delayed by T/2): "
+        f"k0 {known['k0']:.4f}  l1 {known['l1']:.4f}  l2 {known['l2']:.4f}")
     design = synthesis.design
-    say(f"NTF: zeros at DC, denominator 1 {denominator[1]:+.4f} z^-1 {denominator[2]:+.4f} z^-2, "
-        f"H_inf {result.target['h_inf']:.3f}, in-band peak {result.target['inband_db']:.1f} dB")
-    say(f"ideal loop (unit integrators, NRZ delayed by T/2): k0 {ideal['k0']:.4f}  l1 {ideal['l1']:.4f}  l2 {ideal['l2']:.4f}")
+    ideal = synthesis.coefficients
+    denominator = ntf_denominator(design_ntf())
+    say(f"design NTF: denominator 1 {denominator[1]:+.4f} z^-1 {denominator[2]:+.4f} z^-2, "
+        f"H_inf {result.target['h_inf']:.3f}, in-band peak {result.target['inband_db']:.1f} dB; "
+        f"ideal loop k0 {ideal['k0']:.4f}  l1 {ideal['l1']:.4f}  l2 {ideal['l2']:.4f}")
     say()
-    nominal = Conditions(driver_delay=driver_delay)
-    say("opamps           GBW at slow   at nominal RC   gain    input C")
-    for name in ("int1", "int2", "summer"):
-        opamp = getattr(opamps, name)
-        say(f"  {name:<14} {opamp.gbw_slow / 1e6:6.2f} MHz    {gbw(opamp, nominal) / 1e6:6.2f} MHz    "
-            f"{opamp.gain_db:4.0f} dB  {opamp.input_capacitance * 1e12:.2f} pF")
-    say(f"slow corner RC {slow_rc():.3f}; loop delay T/2 + driver {driver_delay * 1e9:.1f} ns = {nominal.delay * 1e9:.1f} ns")
-    ru_shunt = segment_capacitance(design.ru, SEGMENTS["ru"]) * SEGMENTS["ru"]
-    rin_shunt = segment_capacitance(design.rin, SEGMENTS["rin"]) * SEGMENTS["rin"]
-    say(f"DAC resistor: {ru_shunt * 1e12:.3f} pF to the body, line delay {line_delay(design.ru, SEGMENTS['ru']) * 1e9:.1f} ns")
-    say(f"INT1 virtual ground, per side: {DAC_ELEMENTS} DAC resistors {DAC_ELEMENTS * ru_shunt * 1e12:.2f} pF and Rin "
-        f"{rin_shunt * 1e12:.2f} pF distributed (half of it {(DAC_ELEMENTS * ru_shunt + rin_shunt) / 2 * 1e12:.2f} pF), "
-        f"input pair {opamps.int1.input_capacitance * 1e12:.2f} pF")
+    say("opamps from the loop benches (schematic), and the model that reproduces each bench at its crossover")
+    say("  corner   RC     bench        A0 dB  GBW MHz  cross MHz  PM deg   beta  |  C in pF  zero MHz  pole MHz  delay ns")
+    for corner in CORNERS:
+        opamps = measured_opamps(corner)
+        for stage in STAGES:
+            figures = MEASURED[corner][stage]
+            opamp = getattr(opamps, stage)
+            zero, pole = (f"{1 / (2 * math.pi * value) / 1e6:8.1f}" if value > 0 else "       -"
+                          for value in (opamp.lead, opamp.lag))
+            say(f"  {corner:<8} {opamp.rc:5.3f}  {BENCHES[stage]:<11} {figures.gain_db:6.1f}  {figures.gbw / 1e6:7.2f}  "
+                f"{figures.crossover / 1e6:9.2f}  {figures.pm_deg:6.1f}  {figures.beta:5.3f}  |  "
+                f"{opamp.input_capacitance * 1e12:7.3f}  {zero}  {pole}  {opamp.delay * 1e9:8.2f}")
+    say(f"loop delay T/2 + driver {driver_delay * 1e9:.1f} ns = {Conditions(driver_delay=driver_delay).delay * 1e9:.1f} ns; "
+        f"DAC resistor line delay {line_delay(design.ru, SEGMENTS['ru']) * 1e9:.1f} ns")
+    for corner in CORNERS:
+        opamps = measured_opamps(corner)
+        rc = corner_rc(corner)
+        beta = bench(MEASURED_WITH, opamps, Conditions(rc=rc), "int1", 10e6).beta[0]
+        capacitance = MEASURED_WITH.c1 * math.sqrt(rc) * (1 / abs(beta) - 1)
+        say(f"INT1 virtual ground at {corner}, C1 (1/beta - 1) at 10 MHz: {capacitance * 1e12:.2f} pF per side "
+            f"(input pair {opamps.int1.input_capacitance * 1e12:.2f} pF, the rest rppd and wire)")
     say()
     say(f"state scaling: c1 {C1_SCALE:.3f}, c2 {synthesis.c2_scale:.4f} (x2 {X2_TARGET_VPP} Vpp at {SWING_LEVEL_DB:g} dBFS), "
         f"y threshold scale {THRESHOLD_SCALE}")
-    say(f"fit of Rff1, Rff2 and Cx at nominal RC: NTF impulse error {synthesis.fit_error:.4f} rms")
+    say(f"fit of Rff1, Rff2 and Cx at nominal RC, {FIT_CORNER} opamps: NTF impulse error {synthesis.fit_error:.4f} rms")
     say("component       value        geometry")
     for name in RESISTORS:
         segments = SEGMENTS[name]
@@ -942,6 +1269,15 @@ def report(synthesis, result, opamps, driver_delay, stream=sys.stdout):
         say(f"  {name:<8} {_engineering(design.values()[name], 'F'):>14}   {side:.3f} um square cap_cmim")
     say(f"  Rf/Rff1 {design.rf / design.rff1:.4f}  Rf/Rff2 {design.rf / design.rff2:.4f}  "
         f"R2 C2 {design.r2 * design.c2 * 1e6:.3f} us  1/beta of the summer at DC {1 + design.rf / design.rff1 + design.rf / design.rff2:.3f}")
+    say()
+    say("loop benches predicted by the model with these values (the opamps as measured)")
+    say("  corner   bench        cross MHz  PM deg   beta")
+    for corner in CORNERS:
+        opamps = measured_opamps(corner)
+        for stage in STAGES:
+            figures = bench_figures(design, opamps, stage, corner_rc(corner))
+            say(f"  {corner:<8} {BENCHES[stage]:<11} {figures['crossover'] / 1e6:9.2f}  "
+                f"{figures['pm_deg']:6.1f}  {figures['beta']:5.3f}")
     say()
     coefficients = result.coefficients
     say(f"fitted loop, real opamps, equivalent T/2 coefficients: k0 {coefficients['k0']:+.4f}  "
@@ -953,19 +1289,20 @@ def report(synthesis, result, opamps, driver_delay, stream=sys.stdout):
         swings = "  ".join(f"{name} {2 * peak:.3f} Vpp" for name, peak in point.peaks.items())
         say(f"swings at {SWING_LEVEL_DB:g} dBFS, {label}: {swings}; smallest rail margin at {SWING_VDD} V "
             f"{point.margin:.3f} V (at least {RAIL_MARGIN} V)")
+    nominal = Conditions(driver_delay=driver_delay)
     for vin_fs in (0.5, -0.5):
-        codes = simulate_codes(vin_fs, SPREAD_WINDOW[1], design, opamps, nominal)
+        codes = simulate_codes(vin_fs, SPREAD_WINDOW[1], design, None, nominal)
         first, last = SPREAD_WINDOW
         say(f"DC input {vin_fs:+.1f} FS: mean code {np.mean(codes[first - 1:last]):.3f} "
             f"(ideal {3.5 * (1 + vin_fs):.3f}), spread {code_spread(codes):.3f} rms over clocks {first} to {last}")
     say()
-    say(f"grid: RC x (GBW x RC product factor); holds when the pole radius is below 1, H_inf at most "
+    say(f"grid: each corner's opamps, RC x (GBW x RC product factor); holds when the pole radius is below 1, H_inf at most "
         f"{GRID_MAX_H_INF:g} and every output keeps {RAIL_MARGIN} V from the rails at {SWING_VDD} V, {SWING_LEVEL_DB:g} dBFS")
-    say("   RC  product  H_inf  radius  in-band   x1 pk   x2 pk    y pk   margin  holds")
+    say("  opamps    RC  product  H_inf  radius  in-band   x1 pk   x2 pk    y pk   margin  holds")
     for point in result.grid:
-        say(f"  {point.rc:4.2f}   {point.product:4.2f}  {point.h_inf:6.3f}  {point.pole_radius:5.3f}  {point.inband_db:6.1f}  "
-            f"{point.peaks['x1']:6.3f}  {point.peaks['x2']:6.3f}  {point.peaks['y']:6.3f}  {point.margin:6.3f}  "
-            f"{'yes' if point.holds else 'NO'}")
+        say(f"  {point.corner:<8} {point.rc:4.2f}   {point.product:4.2f}  {point.h_inf:6.3f}  {point.pole_radius:5.3f}  "
+            f"{point.inband_db:6.1f}  {point.peaks['x1']:6.3f}  {point.peaks['x2']:6.3f}  {point.peaks['y']:6.3f}  "
+            f"{point.margin:6.3f}  {'yes' if point.holds else 'NO'}")
     if result.grid:
         extremes = worst(result.grid)
         say(f"worst over the grid: H_inf {extremes['h_inf']:.3f}, pole radius {extremes['pole_radius']:.3f}, "
@@ -975,35 +1312,34 @@ def report(synthesis, result, opamps, driver_delay, stream=sys.stdout):
 
 def parse(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m nitdsm.loopfilter")
-    defaults = Opamps()
-    for name in ("int1", "int2", "summer"):
-        opamp = getattr(defaults, name)
-        parser.add_argument(f"--gbw-{name}", type=float, default=opamp.gbw_slow / 1e6, metavar="MHZ",
-                            help=f"GBW at the slow corner (default {opamp.gbw_slow / 1e6:g})")
-        parser.add_argument(f"--gain-{name}", type=float, default=opamp.gain_db, metavar="DB",
-                            help=f"DC gain (default {opamp.gain_db:g})")
     parser.add_argument("--driver-delay", type=float, default=DRIVER_DELAY * 1e9, metavar="NS",
                         help=f"DAC driver delay after the falling clock edge (default {DRIVER_DELAY * 1e9:g})")
     parser.add_argument("--include", type=Path, default=INCLUDE, help=f"generated include (default {INCLUDE})")
     parser.add_argument("--check", action="store_true", help="fail when the include differs from what would be written")
+    parser.add_argument("--figures", type=Path, metavar="RUN",
+                        help="print the opamp figures of a loop-bench run folder, and write nothing")
     options = parser.parse_args(arguments)
     try:
-        opamps = Opamps(**{
-            name: replace(getattr(defaults, name), gbw_slow=getattr(options, f"gbw_{name}") * 1e6,
-                          gain_db=getattr(options, f"gain_{name}"))
-            for name in ("int1", "int2", "summer")
-        })
-        Conditions(driver_delay=options.driver_delay * 1e-9)
+        Conditions(driver_delay=options.driver_delay * 1e-9).delay
     except ValueError as error:
         parser.error(str(error))
-    return options, opamps
+    return options
 
 
 def main(arguments=None):
-    options, opamps = parse(sys.argv[1:] if arguments is None else arguments)
+    options = parse(sys.argv[1:] if arguments is None else arguments)
+    if options.figures:
+        try:
+            figures = run_figures(options.figures)
+        except (MeasurementError, ValueError) as error:
+            print(f"{options.figures}: {error}", file=sys.stderr)
+            return 1
+        print(f"gain_db={figures.gain_db:.2f} gbw={figures.gbw / 1e6:.2f}e6 crossover={figures.crossover / 1e6:.3f}e6 "
+              f"pm_deg={figures.pm_deg:.2f} beta={figures.beta:.4f}")
+        return 0
     driver_delay = options.driver_delay * 1e-9
-    synthesis = synthesize(opamps, driver_delay)
-    text = include_text(synthesis, opamps, driver_delay)
+    synthesis = synthesize(None, driver_delay)
+    text = include_text(synthesis, driver_delay)
     if options.check:
         if not options.include.is_file():
             print(f"{options.include} is missing", file=sys.stderr)
@@ -1013,8 +1349,8 @@ def main(arguments=None):
             return 1
         print(f"{options.include} is up to date")
         return 0
-    result = check(synthesis.design, opamps, driver_delay)
-    report(synthesis, result, opamps, driver_delay)
+    result = check(synthesis.design, None, driver_delay)
+    report(synthesis, result, driver_delay)
     options.include.parent.mkdir(parents=True, exist_ok=True)
     options.include.write_text(text)
     print(f"wrote {options.include}")

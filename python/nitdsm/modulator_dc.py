@@ -16,7 +16,7 @@ LOGIC = ROOT / "build" / "logic" / "nitdsm_cosim.so"
 CLOCK_PERIOD = 1 / 3.072e6
 LAST_CLOCK = measure.WINDOW[1]
 SUPPLY_RAMP = 5e-6
-RESET_RELEASE = 15e-6
+RESET_RELEASE = 12e-6
 FIRST_EDGE = 100e-9
 SPREAD_BOUND = 0.3
 
@@ -62,9 +62,12 @@ vtest test_mode 0 0
 xdut inp inm vrefp vrefn clk rst_n test_mode code0 code1 code2 vdd 0 modulator
 
 .control
+* XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which nearly
+* doubles the time points of the analog part, so the analog default is kept.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop}
+tran 20n {stop}
 wrdata waves.txt v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)
 .endc
 .end

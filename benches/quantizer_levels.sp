@@ -1,0 +1,107 @@
+quantizer levels and latch-node range at the extreme taps
+.include spice/quantizer.spice
+
+.param tclk=325.52n tfirst=20n ymax={vdd-0.3}
+
+vdd vdd 0 {vdd}
+vrp refps 0 0.7
+rrp refps vrefp 100
+crp vrefp 0 10p
+vrn refns 0 0.1
+rrn refns vrefn 100
+crn vrefn 0 10p
+vclk clks 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 100
+cclk clk 0 1p
+
+* y steps 162.8 ns after each sample, when the DAC would move it: two idle clocks at 0,
+* then one clock at each level, from the negative extreme to the positive one
+.param t0={tfirst+162.8n}
+vyd yd 0 pwl(0 0 {t0+2*tclk} 0 {t0+2*tclk+1n} {-ymax} {t0+3*tclk} {-ymax} {t0+3*tclk+1n} -0.35
++ {t0+4*tclk} -0.35 {t0+4*tclk+1n} -0.2 {t0+5*tclk} -0.2 {t0+5*tclk+1n} -0.07
++ {t0+6*tclk} -0.07 {t0+6*tclk+1n} 0.07 {t0+7*tclk} 0.07 {t0+7*tclk+1n} 0.2
++ {t0+8*tclk} 0.2 {t0+8*tclk+1n} 0.35 {t0+9*tclk} 0.35 {t0+9*tclk+1n} {ymax})
+byp yps 0 v={vdd/2}+v(yd)/2
+bym yms 0 v={vdd/2}-v(yd)/2
+ryp yps yp 1k
+rym yms ym 1k
+
+xquant yp ym clk vrefp vrefn therm1 therm2 therm3 therm4 therm5 therm6 therm7 clkout vdd 0 quantizer
+xw1 therm1 0 cparasitic c=20f
+xw2 therm2 0 cparasitic c=20f
+xw3 therm3 0 cparasitic c=20f
+xw4 therm4 0 cparasitic c=20f
+xw5 therm5 0 cparasitic c=20f
+xw6 therm6 0 cparasitic c=20f
+xw7 therm7 0 cparasitic c=20f
+xwc clkout 0 cparasitic c=30f
+
+.tran 1n {tfirst+11*tclk+5n} 0 20n
+.control
+run
+let tclk = 325.52n
+let vhalf = v(vdd)[0]/2
+let expected = vector(8)
+let expected[0] = 0
+let expected[1] = 1
+let expected[2] = 2
+let expected[3] = 3
+let expected[4] = 4
+let expected[5] = 5
+let expected[6] = 6
+let expected[7] = 7
+let wrong = 0
+let n = 0
+while n lt 8
+  let tread = 20.5n + (n + 3)*tclk + 160n
+  meas tran c1 find v(therm1) at=$&tread
+  meas tran c2 find v(therm2) at=$&tread
+  meas tran c3 find v(therm3) at=$&tread
+  meas tran c4 find v(therm4) at=$&tread
+  meas tran c5 find v(therm5) at=$&tread
+  meas tran c6 find v(therm6) at=$&tread
+  meas tran c7 find v(therm7) at=$&tread
+  let ones = (c1 gt vhalf) + (c2 gt vhalf) + (c3 gt vhalf) + (c4 gt vhalf) + (c5 gt vhalf) + (c6 gt vhalf) + (c7 gt vhalf)
+  echo level $&n ones $&ones
+  if ones ne expected[n]
+    let wrong = wrong + 1
+  end
+  let n = n + 1
+end
+
+* latch nodes of the comparators on the extreme taps, over the levels
+let tstart = 20.5n + 2*tclk
+let x1 = v(xquant.xcomp1.x)
+let y1 = v(xquant.xcomp1.y)
+let x7 = v(xquant.xcomp7.x)
+let y7 = v(xquant.xcomp7.y)
+meas tran x1max max x1 from=$&tstart
+meas tran y1max max y1 from=$&tstart
+meas tran x7max max x7 from=$&tstart
+meas tran y7max max y7 from=$&tstart
+meas tran x1min min x1 from=$&tstart
+meas tran y1min min y1 from=$&tstart
+meas tran x7min min x7 from=$&tstart
+meas tran y7min min y7 from=$&tstart
+let node_peak_v = max(max(x1max, y1max), max(x7max, y7max))
+let node_low_v = min(min(x1min, y1min), min(x7min, y7min))
+let over_mv = 1000*max(node_peak_v - v(vdd)[0], 0 - node_low_v)
+
+* drift of the high node of comparator 1 while it tracks the positive extreme, from the
+* charge that its forward-biased junctions lose
+let tconnect = 20.5n + 10*tclk + 130n
+let tsample = 20.5n + 11*tclk - 1n
+meas tran xconnect find x1 at=$&tconnect
+meas tran xsample find x1 at=$&tsample
+let drift_mv = 1000*(xsample - xconnect)
+
+* supply and reference currents over eight clocks
+let tfrom = 20.5n + 3*tclk
+let tto = 20.5n + 11*tclk
+meas tran ivdd avg i(vdd) from=$&tfrom to=$&tto
+meas tran ivrefp avg i(vrp) from=$&tfrom to=$&tto
+let supply_ua = -1e6*ivdd
+let reference_ua = -1e6*ivrefp
+let wrong_levels = wrong
+print wrong_levels node_peak_v node_low_v over_mv drift_mv supply_ua reference_ua
+.endc

@@ -82,3 +82,38 @@ ngspice traps in the loop benches
 ---------------------------------
 
 A save list hides the noise vectors, so the noise bench deletes it before .noise. A ``<`` in ``let`` is read as a redirection, so ``lt`` is used. A ``meas`` result disappears after the next analysis, so it is copied with ``set``.
+
+INT1 too slow for the loop
+--------------------------
+
+The PMOS pair of ota_p puts about 3.4 pF on each virtual ground, and against C1 = 0.81 pF that gave β = 0.15 and a 2 MHz crossover. The lag of about 80 ns acted as excess loop delay that Cx cannot cancel, and the refit with the opamps as built missed the NTF (in-band -41 dB against -47 dB). Rin was lowered to 50 kOhm (Ru to 350 kOhm) and C1 raised to 2.6 pF, which gives β = 0.39 and a 4.85 MHz crossover at the typical corner, with 72.6 degrees of margin.
+
+H∞ spread over the opamp corners
+--------------------------------
+
+With 0.55 pF on the summing node, the closed summer made H∞ reach 5 to 7 at 0.7 and 1.3 times the opamp speed for every c1, c2 and Rf that was tried against the reference NTF. The x1 swing was raised to 1.25 times the first cut, Rf lowered to 60 kOhm and the design H∞ set to 1.9, and the worst H∞ over the grid is now 3.53.
+
+Opamp model too simple for the benches
+--------------------------------------
+
+A single-pole opamp with an ideal output gave the summer about 33 degrees of margin against 56.5 degrees on the bench, because it lacks ota_n's lead zero. The script's opamp model now has a zero or pole and an all-pass delay, each set by one bench figure, and it reproduces every loop bench within 0.2 degrees.
+
+Optimistic first refit
+----------------------
+
+The first refit predicted 72.7 degrees for INT1 where the bench gave 64.9 degrees, because the larger C1 loads ota_p and lowers its second pole. The bench figures and the fit were iterated until the include changed by less than 0.3%, after which the predictions matched within 0.1 degrees.
+
+Wrong root in the opamp calibration
+-----------------------------------
+
+The pole branch of the opamp calibration used sqrt(1 - 1/|T|^2) where sqrt(|T|^2 - 1) belongs, so INT1's model crossed 1% away from its bench. The test that compares the model with every bench caught it.
+
+Modulator run far over its CPU budget
+-------------------------------------
+
+The first whole-modulator run used a 1 ns print step, which ngspice also takes as its largest time step, and it had not finished 120 us after 20 CPU minutes. The step is now 20 ns. The bridges of the logic also make ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubled the time points, so the bench keeps the analog default with ``set xtrtol=7``. Most of the remaining time is spent at the clock-phase edges, where ngspice takes about 400 time points and 5 Newton iterations a clock, so a run still takes several times the 10 CPU minutes aimed at (README). Relaxing reltol to 1e-3 stopped the runs with "timestep too small".
+
+Step control collapse in the modulator
+--------------------------------------
+
+Long modulator runs stopped with "timestep too small, cause unrecorded", each time about 90 ns after a rising clock edge, while the comparators are reset and their latch nodes float. Neither the trapezoidal method nor a larger gmin helped. A 10 GOhm shunt from every node (``.option rshunt``) ended it in the runs made since, and its 0.1 nA per volt is far below every bias current.

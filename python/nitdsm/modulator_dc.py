@@ -40,6 +40,11 @@ def deck(header, netlist, vdd, vin_fs):
 {includes}
 .model logic_core d_cosim(simulation="{LOGIC}")
 
+* Without a shunt, ngspice's step control collapsed ("timestep too small, cause unrecorded")
+* about 90 ns after a rising clock edge, while the comparators' latch nodes float in reset.
+* A 10 GOhm shunt from every node leaks 0.1 nA per volt, far below every bias current.
+.option rshunt=1e10
+
 * supply and references ramp together from 0 V
 vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})
 vrefp_source refp_source 0 pwl(0 0 {SUPPLY_RAMP} 0.7)

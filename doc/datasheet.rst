@@ -60,4 +60,20 @@ Units match to about 0.03%, and one count in a window of 2^17 clocks is worth ab
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 125 C
+   * - clock
+     - 3.072 MHz, 50% duty
+   * - signal band
+     - 20 Hz to 24 kHz (OSR 64)
+   * - references
+     - Vrefp 0.7 V, Vrefn 0.1 V
+
+The measured figures, each with the run that made it and whether it comes from the schematic, an extracted layout or the model, are in the results table of the README. The rows not met yet are listed in signoff/pending.

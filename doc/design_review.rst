@@ -43,8 +43,8 @@ Findings
    * - DR6
      - serious (estimated)
      - Minimum-length switches are off near mid-rail at 1.08 V, slow and cold, so X and Y do not follow y.
-     - Switches that pass nodes near VDD/2 are long-channel devices.
-     - comparator_offset prints the settled X - Y at the end of LC, at the slow corner in CI.
+     - The plate switches are transmission gates, checked at 1.08 V, slow and cold. The LC gates are small (0.15/0.3 um) because their channel charge lands on the floating plates.
+     - comparator_offset prints the settled X - Y at the end of LC (within 1.7 mV at the slow corner, over 30 seeded samples).
    * - DR7
      - serious if wired as drawn
      - With every stage inverting, an uncrossed x2 path gives l2 < 0 and the loop latches.
@@ -78,8 +78,8 @@ Findings
    * - DR13
      - minor
      - At the extreme taps X and Y move about VDD/2 ± 0.7 V when LC connects.
-     - The comparator keeps X and Y inside the rails or shows the leakage harmless.
-     - comparator_offset prints the peak of X and Y at an extreme tap.
+     - Open. X and Y overshoot the rails by 156 mV at the typical corner and 73 mV at the fast corner, and no run yet separates the junction leakage from the off-current.
+     - quantizer_levels prints the peak of X and Y at the extreme levels (run outside CI). The item stands in signoff/pending.
    * - DR14
      - serious (estimated)
      - A floating C2MOS output leaks past the bridge threshold before the logic reads it at 162.8 ns.

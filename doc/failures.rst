@@ -111,9 +111,34 @@ The pole branch of the opamp calibration used sqrt(1 - 1/|T|^2) where sqrt(|T|^2
 Modulator run far over its CPU budget
 -------------------------------------
 
-The first whole-modulator run used a 1 ns print step, which ngspice also takes as its largest time step, and it had not finished 120 us after 20 CPU minutes. The step is now 20 ns. The bridges of the logic also make ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubled the time points, so the bench keeps the analog default with ``set xtrtol=7``. Most of the remaining time is spent at the clock-phase edges, where ngspice takes about 400 time points and 5 Newton iterations a clock, so a run still takes several times the 10 CPU minutes aimed at (README). Relaxing reltol to 1e-3 stopped the runs with "timestep too small".
+The first whole-modulator run used a 1 ns print step, which ngspice also takes as its largest time step, and it had not finished 120 us after 20 CPU minutes. The step is now 20 ns. The bridges of the logic also make ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubles the time points, but restoring 7 (``set xtrtol=7``) let the step control collapse in long runs (next entry), so the XSPICE default stands. Most of the remaining time is spent at the clock-phase edges, where ngspice takes about 400 time points and 5 Newton iterations a clock, so a run still takes several times the 10 CPU minutes aimed at (README). Relaxing reltol to 1e-3 stopped the runs with "timestep too small".
 
 Step control collapse in the modulator
 --------------------------------------
 
-Long modulator runs stopped with "timestep too small, cause unrecorded", each time about 90 ns after a rising clock edge, while the comparators are reset and their latch nodes float. Neither the trapezoidal method nor a larger gmin helped. A 10 GOhm shunt from every node (``.option rshunt``) ended it in the runs made since, and its 0.1 nA per volt is far below every bias current.
+Long modulator runs stopped with "timestep too small, cause unrecorded", each time about 90 ns after a rising clock edge, while the comparators are reset and their latch nodes float. Those runs had trtol restored to 7. Neither the trapezoidal method nor a larger gmin helped, and a 10 GOhm shunt from every node (``.option rshunt``) helped at the typical corner but not at the slow one. With the XSPICE default trtol of 1 the same slow-corner deck ran past the point where it had stopped, and the bench now keeps that default and the shunt, whose 0.1 nA per volt is far below every bias current.
+
+Slow clock generator
+--------------------
+
+The first clock generator chained nine RC stages with standard-cell buffers and cost about 2.6 CPU seconds a clock. It now has four delays that are reset together while clk is low, and interlocks order the close edges (L rises after LC is low, LT and LR rise after L is low, LT falls after LR is low, LC rises after LT is low).
+
+Plate switch charge
+-------------------
+
+With 0.5/0.5 um LC switches, comparator 1 read no ones at y = -0.35 V, a 60 mV shift at its threshold, because the channel charge left on the floating plate depends on the input level. The LC switches are now 0.15/0.3 um. The LT switches stay 0.5/0.5 um, since their charge is wiped when LC closes.
+
+Timestep too small in the comparator bench
+------------------------------------------
+
+Runs of the comparator bench stopped with "timestep too small" at the edges of the clock generator's delays. Driving the last delay from an inverter, instead of from the weak output of the delay before it, and removing the positive-feedback pull-ups on the delay nodes made all 30 seeded runs finish at the typical and fast corners. At the slow corner 7 of 30 still stop, and gmin, rshunt, a smaller largest step, reltol 1e-3, the trapezoidal method and ideal capacitors did not help. offset_sigma stands open there.
+
+ngspice control language
+------------------------
+
+Inside ``let``, ``>`` is an output redirection, so ``gt`` is used, and ``lt`` is an operator, so the benches name the phase nets ``phlt`` and the like.
+
+xschem exit code 10
+-------------------
+
+xschem exits with code 10 and an empty log when a port's direction in the schematic differs from its symbol pin, and the Makefile then stops.

@@ -67,9 +67,6 @@ vtest test_mode 0 0
 xdut inp inm vrefp vrefn clk rst_n test_mode code0 code1 code2 vdd 0 modulator
 
 .control
-* XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which nearly
-* doubles the time points of the analog part, so the analog default is kept.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 20n {stop}

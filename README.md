@@ -20,7 +20,26 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff run signoff/nitdsm.toml` in a clean clone through `bash .ci/run`. The limits are the specification's. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+
+| Row | Bench | Limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| int1_pm | int1_loop | ≥ 60 deg | 72.6 | 72.6 | 73.3 |
+| int1_pm_cm | int1_loop | ≥ 45 deg | 61.9 | 64.1 | 52.5 |
+| int2_pm | int2_loop | ≥ 45 deg | 84.1 | 91.0 | 75.6 |
+| int2_pm_cm | int2_loop | ≥ 45 deg | 76.1 | 78.2 | 75.6 |
+| summer_pm | summer_loop | ≥ 45 deg | 61.2 | 69.3 | 52.4 |
+| summer_pm_cm | summer_loop | ≥ 45 deg | 59.1 | 53.0 | 53.5 |
+| int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 |
+| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 4.72 | 3.87 (23 runs, open) | 4.52 |
+| bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 |
+MODULATOR_ROWS
+| sndr_peak | model | ≥ 78 dB | not built | not built | not built |
+| model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built |
+
+At the slow corner 7 of the 30 seeded comparator runs stop with ngspice's "timestep too small", so offset_sigma is void there and stands open. The sigma of the 23 runs that finished is given.
+
+A transistor run of modulator_dc takes CPU_TIME of CPU time, against the 10 minutes aimed at, and that target stands open in signoff/pending. The whole CI run took CI_TIME on 8 cores.
 
 ## Use
 

@@ -116,7 +116,7 @@ The first whole-modulator run used a 1 ns print step, which ngspice also takes a
 Step control collapse in the modulator
 --------------------------------------
 
-Long modulator runs stopped with "timestep too small, cause unrecorded", each time about 90 ns after a rising clock edge, while the comparators are reset and their latch nodes float. Those runs had trtol restored to 7. Neither the trapezoidal method nor a larger gmin helped, and a 10 GOhm shunt from every node (``.option rshunt``) helped at the typical corner but not at the slow one. With the XSPICE default trtol of 1 the same slow-corner deck ran past the point where it had stopped, and the bench now keeps that default and the shunt, whose 0.1 nA per volt is far below every bias current.
+Long modulator runs stopped with "timestep too small, cause unrecorded", each time about 90 ns after a rising clock edge, while the comparators are reset and their latch nodes float. Those runs had trtol restored to 7. Neither the trapezoidal method nor a larger gmin helped, and a 10 GOhm shunt from every node (``.option rshunt``) helped at the typical corner but not at the slow one. With the XSPICE default trtol of 1 the same slow-corner deck ran past the point where it had stopped, and the bench now keeps that default and the shunt, whose 0.1 nA per volt is far below every bias current. The slow-corner run of the CI still stopped, at 41.1 us and about 3 ns after a rising clock edge, so mean_code stands open at that corner.
 
 Slow clock generator
 --------------------

@@ -33,13 +33,16 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 |
 | offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 4.72 | 3.87 (23 runs, open) | 4.52 |
 | bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 |
-MODULATOR_ROWS
+| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | run stopped (open) | 0.00 |
+| function_typical (-FS/2) | modulator_dc | ±1.5 %FS | -0.056 | | |
+| supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.6 | | |
+| code spread, transistors against the behavioural loop (+FS/2) | modulator_dc | within 0.3 | 0.433 / 0.433 | | 0.600 / 0.433 |
 | sndr_peak | model | ≥ 78 dB | not built | not built | not built |
 | model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built |
 
-At the slow corner 7 of the 30 seeded comparator runs stop with ngspice's "timestep too small", so offset_sigma is void there and stands open. The sigma of the 23 runs that finished is given.
+At the slow corner 7 of the 30 seeded comparator runs stop with ngspice's "timestep too small", so offset_sigma is void there and stands open. The sigma of the 23 runs that finished is given. The slow-corner modulator run stopped the same way at 41.1 us, so mean_code is void at that corner and stands open too.
 
-A transistor run of modulator_dc takes CPU_TIME of CPU time, against the 10 minutes aimed at, and that target stands open in signoff/pending. The whole CI run took CI_TIME on 8 cores.
+A transistor run of modulator_dc took 68 CPU minutes at the typical corner and 65 at the fast corner (cpu_s of the runs above), against the 10 minutes aimed at, and that target stands open in signoff/pending. The slow-corner run had used about 33 CPU minutes when it stopped. The spec check of that CI run took 72 minutes of wall time on 8 cores, almost all of it the four modulator runs in parallel, against the 30 minutes aimed at.
 
 ## Use
 

@@ -142,3 +142,8 @@ xschem exit code 10
 -------------------
 
 xschem exits with code 10 and an empty log when a port's direction in the schematic differs from its symbol pin, and the Makefile then stops.
+
+Loop not settled at reset release
+---------------------------------
+
+With a 2 us supply ramp and rst_n rising at 6 us, the first modulator runs showed the opamp output common modes between 0.05 and 0.2 V for several microseconds and x1 saturated at +1.2 V when rst_n rose, because the bias generator and the CMFB loops had not settled. The bench now ramps the supply over 5 us and releases rst_n at 12 us, and the 64 settling clocks follow from there.

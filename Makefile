@@ -1,13 +1,15 @@
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONPATH := $(CURDIR)/python
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic loop test signoff modulator check clean
+.PHONY: all netlists logic layout layout-png loop test signoff modulator check crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 loop:
 	$(PYTHON) -m nitdsm.loopfilter
@@ -27,6 +29,17 @@ check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# each block's shortest bench at the corners where the specification's ranges cross, outside CI
+CROSSING_BENCHES := int1_loop int1_noise int2_loop summer_loop comparator_offset quantizer_levels bias_startup modulator_dc
+CROSSING_CORNERS := slow,fast_low_supply,slow_mos_fast_passives,fast_mos_slow_passives
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  echo "$$bench (exit $$?):"; grep -E '^(row |Error|.*failed)' build/crossings/$$bench.log; done
+
 netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
@@ -43,6 +56,17 @@ build/logic/nitdsm_cosim.so: rtl/nitdsm_logic.sv rtl/nitdsm_cosim.sv
 	cd $(@D) && ngspice vlnggen -- --top-module nitdsm_cosim $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	@test -f $(@D)/.so || { echo "vlnggen built no library, see $(@D)/vlnggen.log"; exit 1; }
 	mv $(@D)/.so $@
+
+layout: build/layout/integrator1.gds
+
+# Magic leaves EXTBlock and rhigh's nSD out of its GDS, so resistor_marks.py adds them
+build/layout/integrator1.gds: layout/integrator1.tcl layout/resistor_marks.py spice/loop_values.spice
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integrator1.tcl > $(@D)/magic.log 2>&1 || { tail $(@D)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_marks.py $(@D)/integrator1_magic.gds $@
+
+layout-png: build/layout/integrator1.gds
+	klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -25,9 +25,9 @@ rym yms ym 1k
 xwyp yp 0 cparasitic c=150f
 xwym ym 0 cparasitic c=150f
 
-xclock clk phlc phlcb phlt phltb phl phlb phld phldb phlr phlrb clkout vdd 0 clockgen
-xladder vrefp vrefn t1 t3 t5 t7 t9 t11 t13 ladder
-xcomp yp ym t7 t7 phlc phlcb phlt phltb phl phlb phld phldb phlr phlrb out outb vdd 0 comparator
+xclock clk phlc phlcb phlt phltb phl phlb phld phldb phlr phlm clkout vdd 0 clockgen
+xladder vrefp vrefn t1 t3 t5 t7 t9 t11 t13 vmid vleakn vleakp vdd 0 ladder
+xcomp yp ym t7 t7 phlc phlcb phlt phltb phl phlb phld phldb phlr vmid phlm vleakn vleakp out vdd 0 comparator
 
 * phase wires, with the gates of the six comparators that this bench leaves out
 xwlc phlc 0 cparasitic c=80f
@@ -38,11 +38,10 @@ xwl phl 0 cparasitic c=60f
 xwlb phlb 0 cparasitic c=100f
 xwld phld 0 cparasitic c=40f
 xwldb phldb 0 cparasitic c=40f
-xwlr phlr 0 cparasitic c=50f
-xwlrb phlrb 0 cparasitic c=50f
+xwlr phlr 0 cparasitic c=40f
+xwlm phlm 0 cparasitic c=60f
 xwclk clkout 0 cparasitic c=30f
 xwout out 0 cparasitic c=20f
-xwoutb outb 0 cparasitic c=20f
 
 .control
 let tclk = 325.52n
@@ -68,11 +67,21 @@ meas tran xy_end find xmy at=$&tend
 meas tran xy_early find xmy at=$&tearly
 let xy_end_lc_mv = 1000*xy_end
 let xy_settle_mv = 1000*(xy_end - xy_early)
-meas tran tlrfall when v(phlr)=$&vhalf fall=2
-let tlr = tlrfall + 1n
-meas tran cm_reset find v(xcomp.x) at=$&tlr
-meas tran cm_track find v(xcomp.x) at=$&tend
+
+* plate transfer: when lc closes, the common level of x and y rises by the plate gain (about 0.8)
+* times the step from the tap to y, so it stays near zero when the lc switches do not close. The
+* charge of the lc switches adds about 30 mV, which lifts the gain toward 1.1 at 1.08 V.
+meas tran tlcrise when v(phlc)=$&vhalf rise=2
+let tbefore = tlcrise - 1n
+let xycm = (v(xcomp.x) + v(xcomp.y))/2
+meas tran cm_reset find xycm at=$&tbefore
+meas tran cm_track find xycm at=$&tend
+meas tran tap_level find v(t7) at=$&tend
 let cm_step_mv = 1000*(cm_track - cm_reset)
+let plate_gain = (cm_track - cm_reset)/(vhalf - tap_level)
+if (plate_gain lt 0.6) or (plate_gain gt 1.4)
+  echo "Error: the plate transfer gain is outside 0.6 to 1.4, so the plates do not follow y"
+end
 
 * phase edges in the first cycle, from the clock's rising edge
 meas tran tclkrise when v(clk)=$&vhalf rise=2
@@ -84,6 +93,8 @@ meas tran edge5 when v(phl)=$&vhalf fall=2
 meas tran edge6 when v(phlt)=$&vhalf rise=2
 meas tran edge7 when v(phlr)=$&vhalf rise=2
 meas tran edge8 when v(phlr)=$&vhalf fall=2
+meas tran edge11 when v(phlm)=$&vhalf rise=2
+meas tran edge12 when v(phlm)=$&vhalf fall=2
 meas tran edge9 when v(phlt)=$&vhalf fall=2
 meas tran edge10 when v(phlc)=$&vhalf rise=2
 let lc_fall_ns = 1e9*(edge1 - tclkrise)
@@ -96,8 +107,11 @@ let lr_rise_ns = 1e9*(edge7 - tclkrise)
 let lr_fall_ns = 1e9*(edge8 - tclkrise)
 let lt_fall_ns = 1e9*(edge9 - tclkrise)
 let lc_rise_ns = 1e9*(edge10 - tclkrise)
+let lm_rise_ns = 1e9*(edge11 - tclkrise)
+let lm_fall_ns = 1e9*(edge12 - tclkrise)
 let order = (lc_fall_ns lt l_rise_ns) and (l_rise_ns lt ld_rise_ns) and (ld_rise_ns lt ld_fall_ns) and (ld_fall_ns lt l_fall_ns)
-let order = order and (l_fall_ns lt lt_rise_ns) and (l_fall_ns lt lr_rise_ns) and (lr_fall_ns lt lt_fall_ns) and (lt_fall_ns lt lc_rise_ns)
+let order = order and (l_fall_ns lt lr_rise_ns) and (lr_rise_ns lt lt_rise_ns) and (lt_rise_ns lt lm_rise_ns) and (lm_fall_ns lt lt_fall_ns)
+let order = order and (lr_fall_ns lt lt_fall_ns) and (lt_fall_ns lt lc_rise_ns)
 let order = order and (lc_rise_ns lt 162.8)
 if order = 0
   echo "Error: the comparator phases are out of order"
@@ -165,9 +179,10 @@ let hysteresis_mv = trip_up_mv - trip_down_mv
 let hold_margin_mv = 1000*hold_margin
 let clocks = cycle
 print offset_mv trip_up_mv trip_down_mv hysteresis_mv
-print xy_end_lc_mv xy_settle_mv cm_step_mv hold_margin_mv clocks
-print lc_fall_ns l_rise_ns ld_rise_ns ld_fall_ns l_fall_ns lt_rise_ns lr_rise_ns lr_fall_ns lt_fall_ns lc_rise_ns
+print xy_end_lc_mv xy_settle_mv cm_step_mv plate_gain hold_margin_mv clocks
+print lc_fall_ns l_rise_ns ld_rise_ns ld_fall_ns l_fall_ns lr_rise_ns lt_rise_ns lm_rise_ns lm_fall_ns lr_fall_ns lt_fall_ns lc_rise_ns
 if abs(hysteresis_mv) gt 5
   echo "Error: the trip point depends on the previous decision by more than 5 mV"
 end
+rusage everything
 .endc

@@ -1,6 +1,8 @@
 int1 loop gain at the balanced operating point
 .include spice/loop_values.spice
 .include spice/integrator1.spice
+.include build/xschem/bias.spice
+.include build/xschem/vcm.spice
 
 vdd vdd 0 {vdd}
 xbias ibias1 ibias2 ibias3 vdd 0 bias
@@ -33,42 +35,59 @@ iprobe1 0 cm1c dc 0 ac 0
 vprobe2 cm2c cm2s dc 0 ac 0
 iprobe2 0 cm2c dc 0 ac 0
 
+* the peak of x1 at RC -19% and -1 dBFS, from the generated loop values, read as a node voltage in the control block
+vpeak peak 0 {x1_peak}
+
 * next stage: R2 of integrator2 and Rff1, Cx of the summer, ending on virtual grounds at vdd/2
 vterm term 0 {vdd/2}
-xr2p1 outp r2p1 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2p2 r2p1 r2p2 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2p3 r2p2 r2p3 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2p4 r2p3 term 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2m1 outm r2m1 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2m2 r2m1 r2m2 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2m3 r2m2 r2m3 0 rppd w={res_w} l={r2_l} m=1 b=0
-xr2m4 r2m3 term 0 rppd w={res_w} l={r2_l} m=1 b=0
-xrff1p1 outp rff1p1 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1p2 rff1p1 rff1p2 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1p3 rff1p2 rff1p3 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1p4 rff1p3 term 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1m1 outm rff1m1 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1m2 rff1m1 rff1m2 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1m3 rff1m2 rff1m3 0 rppd w={res_w} l={rff1_l} m=1 b=0
-xrff1m4 rff1m3 term 0 rppd w={res_w} l={rff1_l} m=1 b=0
+xr2p outp term 0 rppd w={res_w} l={r2_l} m=1 b=0
+xr2m outm term 0 rppd w={res_w} l={r2_l} m=1 b=0
+xrff1p outp term 0 rppd w={res_w} l={rff1_l} m=1 b=0
+xrff1m outm term 0 rppd w={res_w} l={rff1_l} m=1 b=0
 xcxp outp term cap_cmim w={cx_w} l={cx_w} m=1
 xcxm outm term cap_cmim w={cx_w} l={cx_w} m=1
 
+* copies of the judged devices at their originals' terminal voltages, read through sensors that draw no current,
+* because an extracted netlist renumbers the block's own devices
+esm1p_d sm1p_d 0 xint1.xota.o1p 0 1
+esm1m_d sm1m_d 0 xint1.xota.o1m 0 1
+esm1_s sm1_s 0 xint1.xota.tail 0 1
+esmt_g smt_g 0 xint1.xota.pb 0 1
+esm7p_g sm7p_g 0 xint1.xota.pgp 0 1
+esm7m_g sm7m_g 0 xint1.xota.pgm 0 1
+esm8p_g sm8p_g 0 xint1.xota.o1p 0 1
+esm8m_g sm8m_g 0 xint1.xota.o1m 0 1
+esm_gp sm_gp 0 xint1.vgp 0 1
+esm_gm sm_gm 0 xint1.vgm 0 1
+esm_vdd sm_vdd 0 vddota 0 1
+esm_outp sm_outp 0 outp 0 1
+esm_outm sm_outm 0 outm 0 1
+xsm1p sm1p_d sm_gp sm1_s sm1_s sg13_lv_pmos w=160u l=4u ng=16 m=1 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xsm1m sm1m_d sm_gm sm1_s sm1_s sg13_lv_pmos w=160u l=4u ng=16 m=1 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xsmt sm1_s smt_g sm_vdd sm_vdd sg13_lv_pmos w=12u l=4u ng=3 m=1 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xsm8p sm_outp sm8p_g 0 0 sg13_lv_nmos w=10u l=0.13u ng=10 m=1 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xsm8m sm_outm sm8m_g 0 0 sg13_lv_nmos w=10u l=0.13u ng=10 m=1 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xsm7p sm_outp sm7p_g sm_vdd sm_vdd sg13_lv_pmos w=10u l=0.5u ng=5 m=1 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xsm7m sm_outm sm7m_g sm_vdd sm_vdd sg13_lv_pmos w=10u l=0.5u ng=5 m=1 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+
+* the extracted integrator's coupling capacitors make the default solver's fill-in costly
+.option klu
+
 .control
-save v(vdd) v(outp) v(outm) v(inps) v(inms) v(xint1.vgp) v(xint1.vgm) v(fbp) v(fbm) v(cm1s) v(cm1c) v(cm2s) v(cm2c)
+save v(vdd) v(peak) v(outp) v(outm) v(inps) v(inms) v(xint1.vgp) v(xint1.vgm) v(fbp) v(fbm) v(cm1s) v(cm1c) v(cm2s) v(cm2c)
 + i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota)
-+ @n.xint1.xota.xm1p.nsg13_lv_pmos[vds] @n.xint1.xota.xm1p.nsg13_lv_pmos[vdss]
-+ @n.xint1.xota.xm1m.nsg13_lv_pmos[vds] @n.xint1.xota.xm1m.nsg13_lv_pmos[vdss]
-+ @n.xint1.xota.xmt.nsg13_lv_pmos[vds] @n.xint1.xota.xmt.nsg13_lv_pmos[vdss]
-+ @n.xint1.xota.xm8p.nsg13_lv_nmos[vds] @n.xint1.xota.xm8p.nsg13_lv_nmos[vdss]
-+ @n.xint1.xota.xm8m.nsg13_lv_nmos[vds] @n.xint1.xota.xm8m.nsg13_lv_nmos[vdss]
-+ @n.xint1.xota.xm7p.nsg13_lv_pmos[vds] @n.xint1.xota.xm7p.nsg13_lv_pmos[vdss]
-+ @n.xint1.xota.xm7m.nsg13_lv_pmos[vds] @n.xint1.xota.xm7m.nsg13_lv_pmos[vdss]
++ @n.xsm1p.nsg13_lv_pmos[vds] @n.xsm1p.nsg13_lv_pmos[vdss]
++ @n.xsm1m.nsg13_lv_pmos[vds] @n.xsm1m.nsg13_lv_pmos[vdss]
++ @n.xsmt.nsg13_lv_pmos[vds] @n.xsmt.nsg13_lv_pmos[vdss]
++ @n.xsm8p.nsg13_lv_nmos[vds] @n.xsm8p.nsg13_lv_nmos[vdss]
++ @n.xsm8m.nsg13_lv_nmos[vds] @n.xsm8m.nsg13_lv_nmos[vdss]
++ @n.xsm7p.nsg13_lv_pmos[vds] @n.xsm7p.nsg13_lv_pmos[vdss]
++ @n.xsm7m.nsg13_lv_pmos[vds] @n.xsm7m.nsg13_lv_pmos[vdss]
 
 * the integrator has no dc feedback, so find the input that balances the dac
 dc vinp 0.4379 0.4479 25u
 let vod = v(outp) - v(outm)
-let vpeak = v(vdd)[0] - 0.3
+let vpeak = v(peak)[0]
 let vneg = -vpeak
 meas dc inp_balance when vod=0
 meas dc inp_peak_high when vod=$&vpeak
@@ -78,23 +97,23 @@ set balance = $&inp_balance
 set peak_high = $&inp_peak_high
 set peak_low = $&inp_peak_low
 
-* output devices at the peak swings, each output 0.15 V from its rail
+* output devices at the peak swings
 alter vinp = $peak_high
 op
-let m8p = @n.xint1.xota.xm8p.nsg13_lv_nmos[vds] - @n.xint1.xota.xm8p.nsg13_lv_nmos[vdss]
-let m8m = @n.xint1.xota.xm8m.nsg13_lv_nmos[vds] - @n.xint1.xota.xm8m.nsg13_lv_nmos[vdss]
-let m7p = @n.xint1.xota.xm7p.nsg13_lv_pmos[vds] - @n.xint1.xota.xm7p.nsg13_lv_pmos[vdss]
-let m7m = @n.xint1.xota.xm7m.nsg13_lv_pmos[vds] - @n.xint1.xota.xm7m.nsg13_lv_pmos[vdss]
+let m8p = @n.xsm8p.nsg13_lv_nmos[vds] - @n.xsm8p.nsg13_lv_nmos[vdss]
+let m8m = @n.xsm8m.nsg13_lv_nmos[vds] - @n.xsm8m.nsg13_lv_nmos[vdss]
+let m7p = @n.xsm7p.nsg13_lv_pmos[vds] - @n.xsm7p.nsg13_lv_pmos[vdss]
+let m7m = @n.xsm7m.nsg13_lv_pmos[vds] - @n.xsm7m.nsg13_lv_pmos[vdss]
 let lower = (m8p + m8m - abs(m8p - m8m)) / 2
 let upper = (m7p + m7m - abs(m7p - m7m)) / 2
 let high = (lower + upper - abs(lower - upper)) / 2
 set high = "$&high"
 alter vinp = $peak_low
 op
-let m8p = @n.xint1.xota.xm8p.nsg13_lv_nmos[vds] - @n.xint1.xota.xm8p.nsg13_lv_nmos[vdss]
-let m8m = @n.xint1.xota.xm8m.nsg13_lv_nmos[vds] - @n.xint1.xota.xm8m.nsg13_lv_nmos[vdss]
-let m7p = @n.xint1.xota.xm7p.nsg13_lv_pmos[vds] - @n.xint1.xota.xm7p.nsg13_lv_pmos[vdss]
-let m7m = @n.xint1.xota.xm7m.nsg13_lv_pmos[vds] - @n.xint1.xota.xm7m.nsg13_lv_pmos[vdss]
+let m8p = @n.xsm8p.nsg13_lv_nmos[vds] - @n.xsm8p.nsg13_lv_nmos[vdss]
+let m8m = @n.xsm8m.nsg13_lv_nmos[vds] - @n.xsm8m.nsg13_lv_nmos[vdss]
+let m7p = @n.xsm7p.nsg13_lv_pmos[vds] - @n.xsm7p.nsg13_lv_pmos[vdss]
+let m7m = @n.xsm7m.nsg13_lv_pmos[vds] - @n.xsm7m.nsg13_lv_pmos[vdss]
 let lower = (m8p + m8m - abs(m8p - m8m)) / 2
 let upper = (m7p + m7m - abs(m7p - m7m)) / 2
 let low = (lower + upper - abs(lower - upper)) / 2
@@ -103,16 +122,20 @@ let out_swing_v = $vpeak
 let out_sat_margin_mv = 500 * ($high + $low - abs($high - $low))
 print out_swing_v out_sat_margin_mv
 
+if out_sat_margin_mv le 0
+  echo Error: integrator1 output devices leave saturation at the peak swing
+end
+
 * balanced operating point
 alter vinp = $balance
 op
 let in_diff_mv = 1000 * (v(inps) - v(inms))
 let out_offset_mv = 1000 * (v(outp) - v(outm))
 let out_cm_v = (v(outp) + v(outm)) / 2
-let m1p = @n.xint1.xota.xm1p.nsg13_lv_pmos[vds] - @n.xint1.xota.xm1p.nsg13_lv_pmos[vdss]
-let m1m = @n.xint1.xota.xm1m.nsg13_lv_pmos[vds] - @n.xint1.xota.xm1m.nsg13_lv_pmos[vdss]
+let m1p = @n.xsm1p.nsg13_lv_pmos[vds] - @n.xsm1p.nsg13_lv_pmos[vdss]
+let m1m = @n.xsm1m.nsg13_lv_pmos[vds] - @n.xsm1m.nsg13_lv_pmos[vdss]
 let pair_sat_margin_mv = 500 * (m1p + m1m - abs(m1p - m1m))
-let tail_sat_margin_mv = 1000 * (@n.xint1.xota.xmt.nsg13_lv_pmos[vds] - @n.xint1.xota.xmt.nsg13_lv_pmos[vdss])
+let tail_sat_margin_mv = 1000 * (@n.xsmt.nsg13_lv_pmos[vds] - @n.xsmt.nsg13_lv_pmos[vdss])
 let balanced = abs(out_offset_mv) lt 20 & pair_sat_margin_mv gt 0 & tail_sat_margin_mv gt 0
 let ota_supply_ua = -1e6 * i(vddota)
 print in_diff_mv out_offset_mv out_cm_v balanced pair_sat_margin_mv tail_sat_margin_mv ota_supply_ua
@@ -162,5 +185,6 @@ alter @iprobe2[acmag] = 1
 ac dec 20 1 1g
 let is = -i(vprobe2)
 wrdata loop_cm2_i.txt is
+rusage everything
 .endc
 .end

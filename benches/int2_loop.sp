@@ -27,20 +27,17 @@ iprobe1 0 cm1c dc 0 ac 0
 vprobe2 cm2c cm2s dc 0 ac 0
 iprobe2 0 cm2c dc 0 ac 0
 
+* the peak of x2 at RC -19% and -1 dBFS, from the generated loop values, read as a node voltage in the control block
+vpeak peak 0 {x2_peak}
+
 * next stage: Rff2 of the summer, crossed, ending on its virtual grounds at vdd/2
 vterm term 0 {vdd/2}
-xrff2p1 outp rff2p1 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2p2 rff2p1 rff2p2 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2p3 rff2p2 rff2p3 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2p4 rff2p3 term 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2m1 outm rff2m1 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2m2 rff2m1 rff2m2 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2m3 rff2m2 rff2m3 0 rppd w={res_w} l={rff2_l} m=1 b=0
-xrff2m4 rff2m3 term 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2p outp term 0 rppd w={res_w} l={rff2_l} m=1 b=0
+xrff2m outm term 0 rppd w={res_w} l={rff2_l} m=1 b=0
 
 .control
 save v(outp) v(outm) v(inps) v(inms) v(xint2.vgp) v(xint2.vgm) v(fbp) v(fbm) v(cm1s) v(cm1c) v(cm2s) v(cm2c)
-+ i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota)
++ i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota) v(peak)
 + @n.xint2.xota.xm1p.nsg13_lv_nmos[vds]
 + @n.xint2.xota.xm1p.nsg13_lv_nmos[vdss]
 + @n.xint2.xota.xm1m.nsg13_lv_nmos[vds]
@@ -56,11 +53,49 @@ save v(outp) v(outm) v(inps) v(inms) v(xint2.vgp) v(xint2.vgm) v(fbp) v(fbm) v(c
 + @n.xint2.xota.xm8m.nsg13_lv_pmos[vds]
 + @n.xint2.xota.xm8m.nsg13_lv_pmos[vdss]
 
-* the integrator has no dc feedback, so find the input offset that balances it
-dc vinp -5m 5m 20u
+* the integrator has no dc feedback, so find the input offsets that balance it and that put its
+* output at the peak swings
+dc vinp -20m 20m 20u
 let vod = v(outp) - v(outm)
+let vpeak = v(peak)[0]
+let vneg = -vpeak
 meas dc inp_balance when vod=0
+meas dc inp_peak_high when vod=$&vpeak
+meas dc inp_peak_low when vod=$&vneg
+set vpeak = "$&vpeak"
 set balance = $&inp_balance
+set peak_high = $&inp_peak_high
+set peak_low = $&inp_peak_low
+
+* output devices at the peak swings
+alter vinp = $peak_high
+op
+let n1 = @n.xint2.xota.xm7p.nsg13_lv_nmos[vds] - @n.xint2.xota.xm7p.nsg13_lv_nmos[vdss]
+let n2 = @n.xint2.xota.xm7m.nsg13_lv_nmos[vds] - @n.xint2.xota.xm7m.nsg13_lv_nmos[vdss]
+let p1 = @n.xint2.xota.xm8p.nsg13_lv_pmos[vds] - @n.xint2.xota.xm8p.nsg13_lv_pmos[vdss]
+let p2 = @n.xint2.xota.xm8m.nsg13_lv_pmos[vds] - @n.xint2.xota.xm8m.nsg13_lv_pmos[vdss]
+let lower = (n1 + n2 - abs(n1 - n2)) / 2
+let upper = (p1 + p2 - abs(p1 - p2)) / 2
+let high = (lower + upper - abs(lower - upper)) / 2
+set high = "$&high"
+alter vinp = $peak_low
+op
+let n1 = @n.xint2.xota.xm7p.nsg13_lv_nmos[vds] - @n.xint2.xota.xm7p.nsg13_lv_nmos[vdss]
+let n2 = @n.xint2.xota.xm7m.nsg13_lv_nmos[vds] - @n.xint2.xota.xm7m.nsg13_lv_nmos[vdss]
+let p1 = @n.xint2.xota.xm8p.nsg13_lv_pmos[vds] - @n.xint2.xota.xm8p.nsg13_lv_pmos[vdss]
+let p2 = @n.xint2.xota.xm8m.nsg13_lv_pmos[vds] - @n.xint2.xota.xm8m.nsg13_lv_pmos[vdss]
+let lower = (n1 + n2 - abs(n1 - n2)) / 2
+let upper = (p1 + p2 - abs(p1 - p2)) / 2
+let low = (lower + upper - abs(lower - upper)) / 2
+set low = "$&low"
+let out_swing_v = $vpeak
+let out_sat_margin_mv = 500 * ($high + $low - abs($high - $low))
+print out_swing_v out_sat_margin_mv
+if out_sat_margin_mv le 0
+  echo Error: integrator2 output devices leave saturation at the peak swing
+end
+
+* balanced operating point
 alter vinp = $balance
 op
 let in_offset_mv = 1000 * (v(inps) - v(inms))
@@ -70,11 +105,14 @@ let m1p = @n.xint2.xota.xm1p.nsg13_lv_nmos[vds] - @n.xint2.xota.xm1p.nsg13_lv_nm
 let m1m = @n.xint2.xota.xm1m.nsg13_lv_nmos[vds] - @n.xint2.xota.xm1m.nsg13_lv_nmos[vdss]
 let pair_sat_margin_mv = 500 * (m1p + m1m - abs(m1p - m1m))
 let tail_sat_margin_mv = 1000 * (@n.xint2.xota.xmt.nsg13_lv_nmos[vds] - @n.xint2.xota.xmt.nsg13_lv_nmos[vdss])
-let balanced = abs(out_offset_mv) lt 20 & pair_sat_margin_mv gt 0 & tail_sat_margin_mv gt 0
+let balanced = abs(out_offset_mv) lt 20
 let ota_supply_ua = -1e6 * i(vddota)
 print in_offset_mv out_offset_mv out_cm_v balanced pair_sat_margin_mv tail_sat_margin_mv ota_supply_ua
 if balanced eq 0
   echo Error: integrator2 output off balance
+end
+if pair_sat_margin_mv le 0 | tail_sat_margin_mv le 0
+  echo Error: integrator2 input pair or tail out of saturation
 end
 
 * return ratios, two injections a loop (Tian)

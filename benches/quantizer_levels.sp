@@ -51,9 +51,10 @@ let expected[5] = 5
 let expected[6] = 6
 let expected[7] = 7
 let wrong = 0
+let hold = v(vdd)[0]
 let n = 0
 while n lt 8
-  let tread = 20.5n + (n + 3)*tclk + 160n
+  let tread = 20.5n + (n + 3)*tclk + 162.8n
   meas tran c1 find v(therm1) at=$&tread
   meas tran c2 find v(therm2) at=$&tread
   meas tran c3 find v(therm3) at=$&tread
@@ -61,11 +62,35 @@ while n lt 8
   meas tran c5 find v(therm5) at=$&tread
   meas tran c6 find v(therm6) at=$&tread
   meas tran c7 find v(therm7) at=$&tread
+  meas tran h1 find v(xquant.xcomp1.nb) at=$&tread
+  meas tran h2 find v(xquant.xcomp2.nb) at=$&tread
+  meas tran h3 find v(xquant.xcomp3.nb) at=$&tread
+  meas tran h4 find v(xquant.xcomp4.nb) at=$&tread
+  meas tran h5 find v(xquant.xcomp5.nb) at=$&tread
+  meas tran h6 find v(xquant.xcomp6.nb) at=$&tread
+  meas tran h7 find v(xquant.xcomp7.nb) at=$&tread
   let ones = (c1 gt vhalf) + (c2 gt vhalf) + (c3 gt vhalf) + (c4 gt vhalf) + (c5 gt vhalf) + (c6 gt vhalf) + (c7 gt vhalf)
   echo level $&n ones $&ones
   if ones ne expected[n]
     let wrong = wrong + 1
   end
+  let outs = abs(vector(7))
+  let outs[0] = abs(c1 - vhalf)
+  let outs[1] = abs(c2 - vhalf)
+  let outs[2] = abs(c3 - vhalf)
+  let outs[3] = abs(c4 - vhalf)
+  let outs[4] = abs(c5 - vhalf)
+  let outs[5] = abs(c6 - vhalf)
+  let outs[6] = abs(c7 - vhalf)
+  let holds = abs(vector(7))
+  let holds[0] = abs(h1 - vhalf)
+  let holds[1] = abs(h2 - vhalf)
+  let holds[2] = abs(h3 - vhalf)
+  let holds[3] = abs(h4 - vhalf)
+  let holds[4] = abs(h5 - vhalf)
+  let holds[5] = abs(h6 - vhalf)
+  let holds[6] = abs(h7 - vhalf)
+  let hold = min(hold, min(vecmin(outs), vecmin(holds)))
   let n = n + 1
 end
 
@@ -85,23 +110,58 @@ meas tran x7min min x7 from=$&tstart
 meas tran y7min min y7 from=$&tstart
 let node_peak_v = max(max(x1max, y1max), max(x7max, y7max))
 let node_low_v = min(min(x1min, y1min), min(x7min, y7min))
-let over_mv = 1000*max(node_peak_v - v(vdd)[0], 0 - node_low_v)
+let high_margin_mv = 1000*(v(vdd)[0] - node_peak_v)
+let low_margin_mv = 1000*node_low_v
 
-* drift of the high node of comparator 1 while it tracks the positive extreme, from the
-* charge that its forward-biased junctions lose
-let tconnect = 20.5n + 10*tclk + 130n
+* droop while tracking with y held, from 20 ns after lc closes to the next sample: comparator 4
+* near its threshold in an idle clock, judged, and the high node of comparator 1 at the positive
+* extreme, printed only, since its off latch devices leak to the low node there and the decision is
+* far from the threshold
+meas tran tlc10 when v(xquant.lc)=$&vhalf rise=11
+meas tran tlc1 when v(xquant.lc)=$&vhalf rise=2
+let tconnect = tlc10 + 20n
 let tsample = 20.5n + 11*tclk - 1n
 meas tran xconnect find x1 at=$&tconnect
 meas tran xsample find x1 at=$&tsample
-let drift_mv = 1000*(xsample - xconnect)
+let tidle = tlc1 + 20n
+let tidleend = 20.5n + 2*tclk - 1n
+meas tran x4connect find v(xquant.xcomp4.x) at=$&tidle
+meas tran x4sample find v(xquant.xcomp4.x) at=$&tidleend
+let xy4 = v(xquant.xcomp4.x) - v(xquant.xcomp4.y)
+meas tran d4connect find xy4 at=$&tidle
+meas tran d4sample find xy4 at=$&tidleend
+let droop_mv = 1000*abs(x4sample - x4connect)
+let extreme_drift_mv = 1000*(xsample - xconnect)
+let droop_xy_mv = 1000*abs(d4sample - d4connect)
+
+* mid-rail level over the levels
+let tto = 20.5n + 11*tclk
+meas tran vmid_avg avg v(xquant.vmid) from=$&tstart to=$&tto
+let vmid_mv = 1000*vmid_avg
 
 * supply and reference currents over eight clocks
 let tfrom = 20.5n + 3*tclk
-let tto = 20.5n + 11*tclk
 meas tran ivdd avg i(vdd) from=$&tfrom to=$&tto
 meas tran ivrefp avg i(vrp) from=$&tfrom to=$&tto
 let supply_ua = -1e6*ivdd
 let reference_ua = -1e6*ivrefp
 let wrong_levels = wrong
-print wrong_levels node_peak_v node_low_v over_mv drift_mv supply_ua reference_ua
+let hold_margin_mv = 1000*hold
+print wrong_levels high_margin_mv low_margin_mv hold_margin_mv vmid_mv droop_mv droop_xy_mv extreme_drift_mv supply_ua reference_ua
+if wrong_levels ne 0
+  echo "Error: $&wrong_levels of 8 levels read a wrong count of ones"
+end
+if (high_margin_mv lt 0) or (low_margin_mv lt 0)
+  echo "Error: x or y of an extreme comparator leaves the rails"
+end
+if hold_margin_mv lt 300
+  echo "Error: a held bit is within 300 mV of the bridge threshold at 162.8 ns"
+end
+if (vmid_mv lt 300) or (vmid_mv gt 600)
+  echo "Error: the mid-rail level is outside 300 to 600 mV"
+end
+if (droop_mv gt 5) or (droop_xy_mv gt 1)
+  echo "Error: x of comparator 4 droops by more than 5 mV, or x - y by more than 1 mV, while it tracks"
+end
+rusage everything
 .endc

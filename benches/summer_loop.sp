@@ -1,6 +1,7 @@
 summer loop gain, Cx step and output swing
 .include spice/loop_values.spice
 .include spice/summer.spice
+.include spice/quantizer.spice
 
 vdd vdd 0 {vdd}
 xbias ibias1 ibias2 ibias3 vdd 0 bias
@@ -29,26 +30,33 @@ iprobe1 0 cm1c dc 0 ac 0
 vprobe2 cm2c cm2s dc 0 ac 0
 iprobe2 0 cm2c dc 0 ac 0
 
-* next stage: the input plates of the seven comparators (10 um square, as in the comparator), far side at vdd/2
-vterm term 0 {vdd/2}
-xcqp1 outp term cap_cmim w=10u l=10u m=1
-xcqm1 outm term cap_cmim w=10u l=10u m=1
-xcqp2 outp term cap_cmim w=10u l=10u m=1
-xcqm2 outm term cap_cmim w=10u l=10u m=1
-xcqp3 outp term cap_cmim w=10u l=10u m=1
-xcqm3 outm term cap_cmim w=10u l=10u m=1
-xcqp4 outp term cap_cmim w=10u l=10u m=1
-xcqm4 outm term cap_cmim w=10u l=10u m=1
-xcqp5 outp term cap_cmim w=10u l=10u m=1
-xcqm5 outm term cap_cmim w=10u l=10u m=1
-xcqp6 outp term cap_cmim w=10u l=10u m=1
-xcqm6 outm term cap_cmim w=10u l=10u m=1
-xcqp7 outp term cap_cmim w=10u l=10u m=1
-xcqm7 outm term cap_cmim w=10u l=10u m=1
+* the peak of y at RC -19% and -1 dBFS and the settling time from the DAC update to the next sample,
+* from the generated loop values, read as node voltages in the control block
+vpeak peak 0 {y_peak}
+vsettle settle 0 {settle_time}
+
+* next stage: the quantizer itself, with clk held low so that every coupling plate tracks y
+* through its switch, as it does while the summer settles; references and clock through
+* the source resistances of the modulator bench
+vrefps refps 0 0.7
+rrefp refps vrefp 10
+vrefns refns 0 0.1
+rrefn refns vrefn 10
+vclk clks 0 0
+rclk clks clk 50
+xquant outp outm clk vrefp vrefn therm1 therm2 therm3 therm4 therm5 therm6 therm7 clkout vdd 0 quantizer
+xwt1 therm1 0 cparasitic c=20f
+xwt2 therm2 0 cparasitic c=20f
+xwt3 therm3 0 cparasitic c=20f
+xwt4 therm4 0 cparasitic c=20f
+xwt5 therm5 0 cparasitic c=20f
+xwt6 therm6 0 cparasitic c=20f
+xwt7 therm7 0 cparasitic c=20f
+xwclk clkout 0 cparasitic c=30f
 
 .control
 save v(outp) v(outm) v(x1s) v(x1r) v(xsum.vsp) v(xsum.vsm) v(fbp) v(fbm) v(cm1s) v(cm1c) v(cm2s) v(cm2c)
-+ i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota) v(vdd)
++ i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota) v(vdd) v(peak) v(settle)
 + @n.xsum.xota.xm1p.nsg13_lv_nmos[vds]
 + @n.xsum.xota.xm1p.nsg13_lv_nmos[vdss]
 + @n.xsum.xota.xm1m.nsg13_lv_nmos[vds]
@@ -64,10 +72,10 @@ save v(outp) v(outm) v(x1s) v(x1r) v(xsum.vsp) v(xsum.vsm) v(fbp) v(fbm) v(cm1s)
 + @n.xsum.xota.xm8m.nsg13_lv_pmos[vds]
 + @n.xsum.xota.xm8m.nsg13_lv_pmos[vdss]
 
-* output devices at the peak swings, each output 0.15 V from its rail
+* output devices at the peak swings
 dc vx2 -0.8 0.8 2m
 let vod = v(outp) - v(outm)
-let vpeak = v(vdd)[0] - 0.3
+let vpeak = v(peak)[0]
 let vneg = -vpeak
 meas dc x2_peak_high when vod=$&vpeak
 meas dc x2_peak_low when vod=$&vneg
@@ -97,6 +105,9 @@ set low = "$&low"
 let out_swing_v = $vpeak
 let out_sat_margin_mv = 500 * ($high + $low - abs($high - $low))
 print out_swing_v out_sat_margin_mv
+if out_sat_margin_mv le 0
+  echo Error: summer output devices leave saturation at the peak swing
+end
 
 * operating point with both inputs at rest
 alter vx2 = 0
@@ -109,20 +120,28 @@ let pair_sat_margin_mv = 500 * (m1p + m1m - abs(m1p - m1m))
 let tail_sat_margin_mv = 1000 * (@n.xsum.xota.xmt.nsg13_lv_nmos[vds] - @n.xsum.xota.xmt.nsg13_lv_nmos[vdss])
 let ota_supply_ua = -1e6 * i(vddota)
 print out_offset_mv out_cm_v pair_sat_margin_mv tail_sat_margin_mv ota_supply_ua
+if pair_sat_margin_mv le 0 | tail_sat_margin_mv le 0
+  echo Error: summer input pair or tail out of saturation
+end
 
-* the feed-in step: x1 ramps from 100 ns, so Cx forces a current step into the summing node;
-* the straight line fitted to 1.5 T and 2 T after the step is where the output settles
+* the feed-in step: x1 ramps from 100 ns, so Cx forces a current step into the summing node,
+* as the DAC update does at T/2 plus the driver delay; the residual is read at the next sample,
+* against the straight line fitted to 1.5 T and 2 T after the step
 tran 0.5n 1u
 let y = v(outp) - v(outm)
+let sample = 100n + v(settle)[0]
 meas tran y0 find y at=100n
-meas tran y1 find y at=262.76n
+meas tran y1 find y at=$&sample
 meas tran y2 find y at=588.3n
 meas tran y3 find y at=750.9n
 let slope = (y3 - y2) / (750.9n - 588.3n)
-let settled = y2 - slope * (588.3n - 262.76n)
+let settled = y2 - slope * (588.3n - sample)
 let start = y2 - slope * (588.3n - 100n)
 let cx_residual_pct = 100 * abs(y1 - settled) / abs(start - y0)
 print cx_residual_pct
+if cx_residual_pct gt 1
+  echo Error: the Cx step is not settled at the next sample
+end
 
 * return ratios, two injections a loop (Tian)
 alter @vprobep[acmag] = 1

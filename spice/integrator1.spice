@@ -129,10 +129,4 @@ xru7m5 ru7m4 ru7m5 vss rppd w={res_w} l={ru_l} m=1 b=0
 xru7m6 ru7m5 ru7m6 vss rppd w={res_w} l={ru_l} m=1 b=0
 xru7m7 ru7m6 ru7m7 vss rppd w={res_w} l={ru_l} m=1 b=0
 xru7m8 ru7m7 vgm vss rppd w={res_w} l={ru_l} m=1 b=0
-
-* wire loads until the block is drawn
-xcvgp vgp vss cparasitic c=30f
-xcvgm vgm vss cparasitic c=30f
-xcoutp outp vss cparasitic c=40f
-xcoutm outm vss cparasitic c=40f
 .ends integrator1

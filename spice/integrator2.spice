@@ -2,14 +2,8 @@
 xota vgp vgm outp outm cm1s cm1c cm2s cm2c vcmo ibias vdd vss ota_n
 
 * input resistors, straight: inp drives the virtual ground at the opamp's inm
-xr2p1 inp r2p1 vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2p2 r2p1 r2p2 vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2p3 r2p2 r2p3 vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2p4 r2p3 vgm vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2m1 inm r2m1 vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2m2 r2m1 r2m2 vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2m3 r2m2 r2m3 vss rppd w={res_w} l={r2_l} m=1 b=0
-xr2m4 r2m3 vgp vss rppd w={res_w} l={r2_l} m=1 b=0
+xr2p inp vgm vss rppd w={res_w} l={r2_l} m=1 b=0
+xr2m inm vgp vss rppd w={res_w} l={r2_l} m=1 b=0
 
 * integrating capacitors, bottom plate on the output side
 xc2p vgm fbp cap_cmim w={c2_w} l={c2_w} m=1

@@ -316,12 +316,18 @@ def test_figures_of_a_damaged_run_fail(tmp_path):
 
 def test_wire_loads_of_the_cells(tmp_path):
     loads = loopfilter.wire_loads()
-    assert loads == pytest.approx({"int1.vgp": 30e-15, "int1.vgm": 30e-15, "int2.vgp": 20e-15, "int2.vgm": 20e-15,
+    assert loads == pytest.approx({"int1.vgp": 0.0, "int1.vgm": 0.0, "int2.vgp": 20e-15, "int2.vgm": 20e-15,
                                    "sum.vsp": 20e-15, "sum.vsm": 20e-15}, rel=1e-9)
     for cell in ("integrator1", "integrator2", "summer"):
         text = (ROOT / "spice" / f"{cell}.spice").read_text()
         (tmp_path / f"{cell}.spice").write_text(text.replace("xcvgm vgm vss cparasitic", "* xcvgm vgm vss cparasitic"))
-    with pytest.raises(ValueError, match="int1.vgm"):
+    with pytest.raises(ValueError, match="int2.vgm"):
+        loopfilter.wire_loads(tmp_path)
+    drawn = (ROOT / "spice" / "integrator1.spice").read_text().replace(".ends", "xcvgp vgp vss cparasitic c=30f\n.ends")
+    for cell in ("integrator2", "summer"):
+        (tmp_path / f"{cell}.spice").write_text((ROOT / "spice" / f"{cell}.spice").read_text())
+    (tmp_path / "integrator1.spice").write_text(drawn)
+    with pytest.raises(ValueError, match="drawn"):
         loopfilter.wire_loads(tmp_path)
 
 
@@ -403,6 +409,53 @@ def test_behavioural_codes_use_the_include():
     assert np.mean(codes[64:320]) == pytest.approx(5.25, abs=0.05)
 
 
+# behavioural loop at one corner
+
+def test_a_corner_deck_reaches_the_project(tmp_path):
+    bench = ROOT / "benches" / "summer_loop.sp"
+    lines = loopfilter.corner_deck(bench, tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()
+    assert lines[0] == bench.read_text().splitlines()[0]
+    assert lines[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
+    includes = [Path(line.split(None, 1)[1].strip('"')) for line in lines[3:] if line.lower().startswith(".include")]
+    print(includes)
+    assert len(includes) == 3
+    assert all(path.is_absolute() and path.is_file() for path in includes)
+
+
+def test_corner_codes_take_the_corner_figures(tmp_path, monkeypatch):
+    include = tmp_path / "values.spice"
+    include.write_text(".param " + " ".join(f"{name}={value:.9g}" for name, value in loopfilter.MEASURED_WITH.values().items()))
+    folders = {stage: tmp_path / stage for stage in loopfilter.STAGES}
+    monkeypatch.setattr(loopfilter, "run_figures", lambda folder: loopfilter.MEASURED["fast"][Path(folder).name])
+    seen = {}
+
+    def simulate_codes(vin_fs, clocks, design, opamps, conditions):
+        seen.update(design=design, opamps=opamps, conditions=conditions)
+        return np.full(clocks, 5)
+
+    monkeypatch.setattr(loopfilter, "simulate_codes", simulate_codes)
+    loopfilter.corner_codes(0.5, 320, folders, "fast", include)
+    assert seen["design"] == loopfilter.MEASURED_WITH
+    assert seen["opamps"] == loopfilter.measured_opamps("fast")
+    assert seen["opamps"] != loopfilter.measured_opamps("typical")
+    assert seen["conditions"].rc == pytest.approx(loopfilter.corner_rc("fast"))
+
+
+def test_a_failed_loop_bench_run_fails(tmp_path):
+    def ngspice(log, code=0):
+        return lambda command, **options: subprocess.CompletedProcess(command, code, log, "")
+
+    for run in (ngspice("Error: summer input pair or tail out of saturation\n"), ngspice("", 1),
+                ngspice("Warning: source stepping failed\n")):
+        with pytest.raises(MeasurementError):
+            loopfilter.run_loop_benches(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "runs", run)
+    folders = loopfilter.run_loop_benches(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "runs",
+                                          ngspice("no errors\n"))
+    assert sorted(folders) == sorted(loopfilter.STAGES)
+    with pytest.raises(MeasurementError):
+        loopfilter.corner_codes(0.5, 320, folders, "typical")
+
+
 # generated include
 
 def test_committed_include_is_current():
@@ -429,10 +482,7 @@ def test_include_values_in_ngspice(tmp_path):
 .include {INCLUDE}
 .temp 27
 vr a 0 1m
-xr1 a n1 0 rppd w={{res_w}} l={{rff2_l}}
-xr2 n1 n2 0 rppd w={{res_w}} l={{rff2_l}}
-xr3 n2 n3 0 rppd w={{res_w}} l={{rff2_l}}
-xr4 n3 0 0 rppd w={{res_w}} l={{rff2_l}}
+xr a 0 0 rppd w={{res_w}} l={{rff2_l}}
 vc b 0 0 ac 1
 xc b 0 cap_cmim w={{cx_w}} l={{cx_w}}
 .control

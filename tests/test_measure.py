@@ -195,3 +195,50 @@ def test_garbled_supply_input_fails(change):
         currents["vdd"] = currents["vdd"][:-1]
     with pytest.raises(ValueError):
         measure.supply_current(time, currents, start, stop)
+
+
+# simulator effort
+
+RUSAGE = """Total iterations = 231608
+Transient iterations = 231597
+Transient timepoints = 70397
+Accepted timepoints = 49960
+Rejected timepoints = 20437
+Transient analysis time = 702.788
+Transient load time = 598.966
+"""
+
+
+def test_simulator_effort_reads_rusage():
+    effort = measure.simulator_effort("Circuit: deck\n" + RUSAGE)
+    assert effort == {"accepted": 49960, "rejected": 20437, "iterations": 231597, "seconds": 702.788}
+
+
+@pytest.mark.parametrize("log", ["", RUSAGE.replace("Rejected timepoints = 20437\n", ""),
+                                 RUSAGE.replace("= 702.788", "= fast"), RUSAGE.replace("= 49960", "= 0"),
+                                 RUSAGE.replace("= 20437", "= nan")])
+def test_simulator_effort_fails_on_a_missing_or_garbled_log(log):
+    with pytest.raises(ValueError):
+        measure.simulator_effort(log)
+
+
+def test_points_per_phase_counts_each_place_in_the_clock():
+    # 3 points at 5 ns and 1 point at 55 ns in each of 10 clocks of 100 ns, the last one ending at 2 us
+    starts = np.arange(10) * 100e-9 + 1e-6
+    time = np.sort(np.concatenate([starts + 5e-9, starts + 5.1e-9, starts + 5.2e-9, starts + 55e-9, [1.995e-6]]))
+    clocks = (1.995e-6 - 1e-6) / 100e-9
+    bins, counts = measure.points_per_phase(time, 1e-6, 100e-9, 1e-6, 10e-9)
+    assert bins.size == 10
+    assert counts[0] == pytest.approx(30 / clocks)
+    assert counts[5] == pytest.approx(10 / clocks)
+    assert counts[9] == pytest.approx(1 / clocks)
+    assert counts[1:5].sum() == 0
+    later = measure.points_per_phase(time, 1.02e-6, 100e-9, 1e-6, 10e-9)[1]
+    assert later[8] == pytest.approx(counts[0])
+
+
+@pytest.mark.parametrize("period, bin_width", [(100e-9, 0), (100e-9, 200e-9), (-1e-7, 1e-8), (float("nan"), 1e-8)])
+def test_points_per_phase_fails_on_bad_bins(period, bin_width):
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        measure.points_per_phase(time, 0, period, 0, bin_width)

@@ -21,7 +21,7 @@ B 5 117.5 -2.5 122.5 2.5 {name=lb dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=ld dir=out}
 B 5 117.5 37.5 122.5 42.5 {name=ldb dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=lr dir=out}
-B 5 117.5 77.5 122.5 82.5 {name=lrb dir=out}
+B 5 117.5 77.5 122.5 82.5 {name=lm dir=out}
 B 5 117.5 97.5 122.5 102.5 {name=clkout dir=out}
 B 5 -62.5 -152.5 -57.5 -147.5 {name=vdd dir=inout}
 B 5 -62.5 147.5 -57.5 152.5 {name=vss dir=inout}
@@ -46,7 +46,7 @@ T {ldb} 95 34 0 1 0.15 0.15 {}
 L 4 100 60 120 60 {}
 T {lr} 95 54 0 1 0.15 0.15 {}
 L 4 100 80 120 80 {}
-T {lrb} 95 74 0 1 0.15 0.15 {}
+T {lm} 95 74 0 1 0.15 0.15 {}
 L 4 100 100 120 100 {}
 T {clkout} 95 94 0 1 0.15 0.15 {}
 L 4 -60 -150 -60 -130 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {capacitively coupled latch comparator: plates track y during lc, float from the sample, sit on the taps during lt while lr equalizes x and y} -4200 -1250 0 0 0.35 0.35 {}
+T {capacitively coupled latch comparator: plates track y during lc and float from the sample; after the latch, lr shorts x to y, lt puts the plates on the taps and lm sets x, y and the latch tails to vmid} -4200 -1250 0 0 0.35 0.35 {}
 C {ipin.sym} -4200 -1150 0 0 {name=p1 lab=inp}
 C {ipin.sym} -4200 -1110 0 0 {name=p2 lab=inm}
 C {ipin.sym} -4200 -1070 0 0 {name=p3 lab=refp}
@@ -18,11 +18,13 @@ C {ipin.sym} -4200 -790 0 0 {name=p10 lab=lb}
 C {ipin.sym} -4200 -750 0 0 {name=p11 lab=ld}
 C {ipin.sym} -4200 -710 0 0 {name=p12 lab=ldb}
 C {ipin.sym} -4200 -670 0 0 {name=p13 lab=lr}
-C {ipin.sym} -4200 -630 0 0 {name=p14 lab=lrb}
+C {ipin.sym} -4200 -390 0 0 {name=p20 lab=lm}
 C {opin.sym} -4200 -590 0 0 {name=p15 lab=out}
-C {opin.sym} -4200 -550 0 0 {name=p16 lab=outb}
-C {iopin.sym} -4200 -510 0 0 {name=p17 lab=vdd}
-C {iopin.sym} -4200 -470 0 0 {name=p18 lab=vss}
+C {ipin.sym} -4200 -630 0 0 {name=p14 lab=vmid}
+C {ipin.sym} -4200 -550 0 0 {name=p16 lab=vleakn}
+C {ipin.sym} -4200 -510 0 0 {name=p19 lab=vleakp}
+C {iopin.sym} -4200 -470 0 0 {name=p17 lab=vdd}
+C {iopin.sym} -4200 -430 0 0 {name=p18 lab=vss}
 T {coupling} -3300 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -3300 -1100 0 0 {name=CP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -3300 -1130 0 0 {name=l19 lab=x}
@@ -82,18 +84,61 @@ C {lab_pin.sym} -2080 -320 0 1 {name=l53 lab=pm}
 C {lab_pin.sym} -2080 -350 0 1 {name=l54 lab=vdd}
 T {twin of MTP1} -2020.0 -370 0 0 0.2 0.2 {}
 T {reset} -2100 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -150 0 0 {name=MRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -2080 -180 0 1 {name=l55 lab=x}
-C {lab_pin.sym} -2120 -150 0 0 {name=l56 lab=lr}
-C {lab_pin.sym} -2080 -120 0 1 {name=l57 lab=y}
-C {lab_pin.sym} -2080 -150 0 1 {name=l58 lab=vss}
-T {shorts x to y after the latch has left them at opposite rails, so they share charge to about VDD/2 with no static current} -2020.0 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -50 0 0 {name=MRP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -2080 -80 0 1 {name=l59 lab=x}
-C {lab_pin.sym} -2120 -50 0 0 {name=l60 lab=lrb}
-C {lab_pin.sym} -2080 -20 0 1 {name=l61 lab=y}
-C {lab_pin.sym} -2080 -50 0 1 {name=l62 lab=vdd}
-T {its complement, so the injected charge is partly cancelled} -2020.0 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -150 0 0 {name=MRX l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -180 0 1 {name=l300 lab=x}
+C {lab_pin.sym} -2120 -150 0 0 {name=l301 lab=lm}
+C {lab_pin.sym} -2080 -120 0 1 {name=l302 lab=vmid}
+C {lab_pin.sym} -2080 -150 0 1 {name=l303 lab=vss}
+T {sets x and y to vmid while lm; 0.3 / 0.3 um settles them to 1 mV within lm at 1.08 V, -40 C} -2020.0 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -50 0 0 {name=MRY l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 -80 0 1 {name=l304 lab=y}
+C {lab_pin.sym} -2120 -50 0 0 {name=l305 lab=lm}
+C {lab_pin.sym} -2080 -20 0 1 {name=l306 lab=vmid}
+C {lab_pin.sym} -2080 -50 0 1 {name=l307 lab=vss}
+T {twin of MRX} -2020.0 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 50 0 0 {name=MRTN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 20 0 1 {name=l308 lab=tn}
+C {lab_pin.sym} -2120 50 0 0 {name=l309 lab=lm}
+C {lab_pin.sym} -2080 80 0 1 {name=l310 lab=vmid}
+C {lab_pin.sym} -2080 50 0 1 {name=l311 lab=vss}
+T {sets the nmos tail to vmid, so the latch starts every decision from the same state} -2020.0 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 150 0 0 {name=MRTP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 120 0 1 {name=l312 lab=tp}
+C {lab_pin.sym} -2120 150 0 0 {name=l313 lab=lm}
+C {lab_pin.sym} -2080 180 0 1 {name=l314 lab=vmid}
+C {lab_pin.sym} -2080 150 0 1 {name=l315 lab=vss}
+T {sets the pmos tail to vmid; an nmos passes the level below VDD/2 at every corner} -2020.0 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 850 0 0 {name=MRXY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 820 0 1 {name=l360 lab=x}
+C {lab_pin.sym} -2120 850 0 0 {name=l361 lab=lr}
+C {lab_pin.sym} -2080 880 0 1 {name=l362 lab=y}
+C {lab_pin.sym} -2080 850 0 1 {name=l363 lab=vss}
+T {shorts x to y while lr, before lm closes: the high node falls as the low one rises; lifting the low node from vmid first would carry the high node past vdd through the latch gate capacitance. 0.3 / 0.13 um keeps its gate kick on the floating rail node near 5 mV} -2020.0 830 0 0 0.2 0.2 {}
+T {leak} -2100 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 350 0 0 {name=MLNX l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 320 0 1 {name=l340 lab=x}
+C {lab_pin.sym} -2120 350 0 0 {name=l341 lab=vleakn}
+C {lab_pin.sym} -2080 380 0 1 {name=l342 lab=mx}
+C {lab_pin.sym} -2080 350 0 1 {name=l343 lab=vss}
+T {leak of x to vmid while it tracks: an nmos and a pmos in series, each biased from its replica in the ladder cell, pass a few nA either way in weak inversion at every corner, so x is never left floating and droops a few mV over a clock. 0.15 / 2 um: the gate area of longer devices stored the previous decision on mx and gave 7 mV of hysteresis} -2020.0 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 450 0 0 {name=MLPX l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 420 0 1 {name=l344 lab=vmid}
+C {lab_pin.sym} -2120 450 0 0 {name=l345 lab=vleakp}
+C {lab_pin.sym} -2080 480 0 1 {name=l346 lab=mx}
+C {lab_pin.sym} -2080 450 0 1 {name=l347 lab=vmid}
+T {the pmos half, body on vmid as in its replica: limits the current when x is below vmid, as MLNX does when x is above it} -2020.0 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 550 0 0 {name=MLNY l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 520 0 1 {name=l348 lab=y}
+C {lab_pin.sym} -2120 550 0 0 {name=l349 lab=vleakn}
+C {lab_pin.sym} -2080 580 0 1 {name=l350 lab=my}
+C {lab_pin.sym} -2080 550 0 1 {name=l351 lab=vss}
+T {twin of MLNX} -2020.0 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 650 0 0 {name=MLPY l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -2080 620 0 1 {name=l352 lab=vmid}
+C {lab_pin.sym} -2120 650 0 0 {name=l353 lab=vleakp}
+C {lab_pin.sym} -2080 680 0 1 {name=l354 lab=my}
+C {lab_pin.sym} -2080 650 0 1 {name=l355 lab=vmid}
+T {twin of MLPX} -2020.0 630 0 0 0.2 0.2 {}
 T {latch} -300 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -1100 0 0 {name=MLN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -1130 0 1 {name=l63 lab=x}
@@ -119,25 +164,25 @@ C {lab_pin.sym} -320 -800 0 0 {name=l76 lab=x}
 C {lab_pin.sym} -280 -770 0 1 {name=l77 lab=y}
 C {lab_pin.sym} -280 -800 0 1 {name=l78 lab=vdd}
 T {twin of MLP1} -220.0 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -650 0 0 {name=MFN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -650 0 0 {name=MFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -680 0 1 {name=l79 lab=tn}
 C {lab_pin.sym} -320 -650 0 0 {name=l80 lab=l}
 C {lab_pin.sym} -280 -620 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} -280 -650 0 1 {name=l82 lab=vss}
-T {enables the latch while l; wide so the tail drops little} -220.0 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -550 0 0 {name=MFP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {enables the latch while l; 0.5 / 0.13 um, small, because its channel charge lands on the low latch node when l falls} -220.0 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -550 0 0 {name=MFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -580 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} -320 -550 0 0 {name=l84 lab=lb}
 C {lab_pin.sym} -280 -520 0 1 {name=l85 lab=tp}
 C {lab_pin.sym} -280 -550 0 1 {name=l86 lab=vdd}
-T {enables the pull-up half while l} -220.0 -570 0 0 0.2 0.2 {}
-T {C2MOS hold: transparent while ld, latched by the clocked feedback pair when ld falls} 1500 -1200 0 0 0.3 0.3 {}
+T {enables the pull-up half while l; 1 / 0.13 um, twice MFN for the slower holes, small for the same reason} -220.0 -570 0 0 0.2 0.2 {}
+T {C2MOS hold: transparent while ld, latched by the clocked feedback inverter when ld falls} 1500 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1100 0 0 {name=MHP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -1130 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1480 -1100 0 0 {name=l88 lab=x}
 C {lab_pin.sym} 1520 -1070 0 1 {name=l89 lab=hx1}
 C {lab_pin.sym} 1520 -1100 0 1 {name=l90 lab=vdd}
-T {input inverter on x: minimum size, so x and y see a small and equal load} 1580.0 -1120 0 0 0.2 0.2 {}
+T {input inverter on x: minimum size, so x sees a small load} 1580.0 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1000 0 0 {name=MHP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -1030 0 1 {name=l91 lab=hx1}
 C {lab_pin.sym} 1480 -1000 0 0 {name=l92 lab=ldb}
@@ -155,37 +200,13 @@ C {lab_pin.sym} 1520 -830 0 1 {name=l99 lab=hx2}
 C {lab_pin.sym} 1480 -800 0 0 {name=l100 lab=x}
 C {lab_pin.sym} 1520 -770 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1520 -800 0 1 {name=l102 lab=vss}
-T {minimum size, so x and y see a small and equal load} 1580.0 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MHP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 -680 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 1480 -650 0 0 {name=l104 lab=y}
-C {lab_pin.sym} 1520 -620 0 1 {name=l105 lab=hy1}
-C {lab_pin.sym} 1520 -650 0 1 {name=l106 lab=vdd}
-T {input inverter on y, twin of MHP1} 1580.0 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MHP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 -580 0 1 {name=l107 lab=hy1}
-C {lab_pin.sym} 1480 -550 0 0 {name=l108 lab=ldb}
-C {lab_pin.sym} 1520 -520 0 1 {name=l109 lab=na}
-C {lab_pin.sym} 1520 -550 0 1 {name=l110 lab=vdd}
-T {clocked} 1580.0 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MHN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 -480 0 1 {name=l111 lab=na}
-C {lab_pin.sym} 1480 -450 0 0 {name=l112 lab=ld}
-C {lab_pin.sym} 1520 -420 0 1 {name=l113 lab=hy2}
-C {lab_pin.sym} 1520 -450 0 1 {name=l114 lab=vss}
-T {clocked} 1580.0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -350 0 0 {name=MHN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 -380 0 1 {name=l115 lab=hy2}
-C {lab_pin.sym} 1480 -350 0 0 {name=l116 lab=y}
-C {lab_pin.sym} 1520 -320 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1520 -350 0 1 {name=l118 lab=vss}
-T {twin of MHN1} 1580.0 -370 0 0 0.2 0.2 {}
+T {minimum size} 1580.0 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1100 0 0 {name=MKP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3320 -1130 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 3280 -1100 0 0 {name=l120 lab=na}
+C {lab_pin.sym} 3280 -1100 0 0 {name=l120 lab=out}
 C {lab_pin.sym} 3320 -1070 0 1 {name=l121 lab=ka1}
 C {lab_pin.sym} 3320 -1100 0 1 {name=l122 lab=vdd}
-T {feedback, on while ld is low, so nb and na are driven until ld rises again} 3380.0 -1120 0 0 0.2 0.2 {}
+T {clocked feedback from out, on while ld is low, so nb is driven until ld rises again} 3380.0 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1000 0 0 {name=MKP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3320 -1030 0 1 {name=l123 lab=ka1}
 C {lab_pin.sym} 3280 -1000 0 0 {name=l124 lab=ld}
@@ -200,56 +221,33 @@ C {lab_pin.sym} 3320 -900 0 1 {name=l130 lab=vss}
 T {clocked} 3380.0 -920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -800 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3320 -830 0 1 {name=l131 lab=ka2}
-C {lab_pin.sym} 3280 -800 0 0 {name=l132 lab=na}
+C {lab_pin.sym} 3280 -800 0 0 {name=l132 lab=out}
 C {lab_pin.sym} 3320 -770 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 3320 -800 0 1 {name=l134 lab=vss}
 T {feedback data device} 3380.0 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -650 0 0 {name=MKP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -680 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 3280 -650 0 0 {name=l136 lab=nb}
-C {lab_pin.sym} 3320 -620 0 1 {name=l137 lab=kb1}
-C {lab_pin.sym} 3320 -650 0 1 {name=l138 lab=vdd}
-T {the other feedback inverter, nb to na} 3380.0 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -550 0 0 {name=MKP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -580 0 1 {name=l139 lab=kb1}
-C {lab_pin.sym} 3280 -550 0 0 {name=l140 lab=ld}
-C {lab_pin.sym} 3320 -520 0 1 {name=l141 lab=na}
-C {lab_pin.sym} 3320 -550 0 1 {name=l142 lab=vdd}
-T {clocked} 3380.0 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -450 0 0 {name=MKN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -480 0 1 {name=l143 lab=na}
-C {lab_pin.sym} 3280 -450 0 0 {name=l144 lab=ldb}
-C {lab_pin.sym} 3320 -420 0 1 {name=l145 lab=kb2}
-C {lab_pin.sym} 3320 -450 0 1 {name=l146 lab=vss}
-T {clocked} 3380.0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -350 0 0 {name=MKN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -380 0 1 {name=l147 lab=kb2}
-C {lab_pin.sym} 3280 -350 0 0 {name=l148 lab=nb}
-C {lab_pin.sym} 3320 -320 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 3320 -350 0 1 {name=l150 lab=vss}
-T {feedback data device} 3380.0 -370 0 0 0.2 0.2 {}
-T {outputs} 3300 -250 0 0 0.3 0.3 {}
+T {load on y matching the input inverter on x} 1500 -750 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MDP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -680 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 1480 -650 0 0 {name=l325 lab=y}
+C {lab_pin.sym} 1520 -620 0 1 {name=l326 lab=vdd}
+C {lab_pin.sym} 1520 -650 0 1 {name=l327 lab=vdd}
+T {gate capacitance only: channel ends on vdd, as MHP1 sees it} 1580.0 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -550 0 0 {name=MDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -580 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 1480 -550 0 0 {name=l329 lab=y}
+C {lab_pin.sym} 1520 -520 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 1520 -550 0 1 {name=l331 lab=vss}
+T {gate capacitance only: channel ends on vss, as MHN1 sees it} 1580.0 -570 0 0 0.2 0.2 {}
+T {output} 3300 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3320 -180 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 3280 -150 0 0 {name=l152 lab=nb}
 C {lab_pin.sym} 3320 -120 0 1 {name=l153 lab=out}
 C {lab_pin.sym} 3320 -150 0 1 {name=l154 lab=vdd}
-T {drives the bridge and about 20 fF of wire in a few ns} 3380.0 -170 0 0 0.2 0.2 {}
+T {drives the bridge, 20 fF of wire and the feedback inverter in a few ns} 3380.0 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -50 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3320 -80 0 1 {name=l155 lab=out}
 C {lab_pin.sym} 3280 -50 0 0 {name=l156 lab=nb}
 C {lab_pin.sym} 3320 -20 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 3320 -50 0 1 {name=l158 lab=vss}
 T {out is high when y exceeds the threshold} 3380.0 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=MOBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 70 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 3280 100 0 0 {name=l160 lab=na}
-C {lab_pin.sym} 3320 130 0 1 {name=l161 lab=outb}
-C {lab_pin.sym} 3320 100 0 1 {name=l162 lab=vdd}
-T {complement, same load on na as MOP puts on nb} 3380.0 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MOBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 170 0 1 {name=l163 lab=outb}
-C {lab_pin.sym} 3280 200 0 0 {name=l164 lab=na}
-C {lab_pin.sym} 3320 230 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 3320 200 0 1 {name=l166 lab=vss}
-T {complement} 3380.0 180 0 0 0.2 0.2 {}

@@ -24,9 +24,11 @@ B 5 -142.5 47.5 -137.5 52.5 {name=lb dir=in}
 B 5 -142.5 67.5 -137.5 72.5 {name=ld dir=in}
 B 5 -142.5 87.5 -137.5 92.5 {name=ldb dir=in}
 B 5 -142.5 107.5 -137.5 112.5 {name=lr dir=in}
-B 5 -142.5 127.5 -137.5 132.5 {name=lrb dir=in}
+B 5 -142.5 127.5 -137.5 132.5 {name=vmid dir=in}
+B 5 -142.5 147.5 -137.5 152.5 {name=lm dir=in}
+B 5 137.5 -112.5 142.5 -107.5 {name=vleakn dir=in}
+B 5 137.5 -92.5 142.5 -87.5 {name=vleakp dir=in}
 B 5 137.5 -132.5 142.5 -127.5 {name=out dir=out}
-B 5 137.5 -112.5 142.5 -107.5 {name=outb dir=out}
 B 5 -82.5 -182.5 -77.5 -177.5 {name=vdd dir=inout}
 B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
 L 4 -140 -130 -120 -130 {}
@@ -56,11 +58,15 @@ T {ldb} -115 84 0 0 0.15 0.15 {}
 L 4 -140 110 -120 110 {}
 T {lr} -115 104 0 0 0.15 0.15 {}
 L 4 -140 130 -120 130 {}
-T {lrb} -115 124 0 0 0.15 0.15 {}
+T {vmid} -115 124 0 0 0.15 0.15 {}
+L 4 -140 150 -120 150 {}
+T {lm} -115 144 0 0 0.15 0.15 {}
 L 4 120 -130 140 -130 {}
 T {out} 115 -136 0 1 0.15 0.15 {}
 L 4 120 -110 140 -110 {}
-T {outb} 115 -116 0 1 0.15 0.15 {}
+T {vleakn} 115 -116 0 1 0.15 0.15 {}
+L 4 120 -90 140 -90 {}
+T {vleakp} 115 -96 0 1 0.15 0.15 {}
 L 4 -80 -180 -80 -160 {}
 T {vdd} -75 -156 0 0 0.15 0.15 {}
 L 4 -80 180 -80 160 {}

@@ -155,11 +155,11 @@ T {sinks what M8 gives beyond M7} 1460 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RZP w=1e-6 l=270e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2390 0 1 {name=l89 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 0 2450 0 1 {name=l90 sig_type=std_logic lab=zp}
-T {70 kOhm: with CC a zero near 4 MHz, tracking Rf Cx across the RC corners} 60 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2420 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {70 kOhm: with CC a zero near 4.4 MHz on the summing node's pole, tracking it across the RC corners} 60 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2420 0 0 {name=CCP model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2390 0 1 {name=l91 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1400 2450 0 1 {name=l92 sig_type=std_logic lab=outp}
-T {0.6 pF Miller capacitor} 1460 2400 0 0 0.2 0.2 {}
+T {0.52 pF Miller capacitor: the summer crosses near 5 MHz at slow, so the Cx step settles within T/2} 1460 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 2640 0 0 {name=RCMP w=0.5e-6 l=368e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2610 0 1 {name=l93 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 2670 0 1 {name=l94 sig_type=std_logic lab=vcs}
@@ -201,11 +201,11 @@ T {sinks what M8 gives beyond M7} 60 3280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 3300 0 0 {name=RZM w=1e-6 l=270e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 3270 0 1 {name=l117 sig_type=std_logic lab=o1m}
 C {lab_pin.sym} 1400 3330 0 1 {name=l118 sig_type=std_logic lab=zm}
-T {70 kOhm: with CC a zero near 4 MHz, tracking Rf Cx across the RC corners} 1460 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3520 0 0 {name=CCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {70 kOhm: with CC a zero near 4.4 MHz on the summing node's pole, tracking it across the RC corners} 1460 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3520 0 0 {name=CCM model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3490 0 1 {name=l119 sig_type=std_logic lab=zm}
 C {lab_pin.sym} 0 3550 0 1 {name=l120 sig_type=std_logic lab=outm}
-T {0.6 pF Miller capacitor} 60 3500 0 0 0.2 0.2 {}
+T {0.52 pF Miller capacitor: the summer crosses near 5 MHz at slow, so the Cx step settles within T/2} 60 3500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 3520 0 0 {name=RCMM w=0.5e-6 l=368e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 3490 0 1 {name=l121 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 1400 3550 0 1 {name=l122 sig_type=std_logic lab=vcs}

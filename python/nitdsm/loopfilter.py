@@ -1,6 +1,7 @@
 import argparse
 import math
 import re
+import subprocess
 import sys
 from dataclasses import dataclass, replace
 from functools import lru_cache
@@ -46,7 +47,9 @@ R2 = 550e3
 # a low Rf keeps Cx large against the summing node's own capacitance
 RF = 75e3 * THRESHOLD_SCALE
 RESISTOR_WIDTH = 1e-6
-SEGMENTS = {"rin": 4, "ru": 8, "r2": 4, "rff1": 4, "rff2": 4, "rf": 4}
+# Each rppd segment is an r3_cmc device with a thermal node, evaluated at every Newton
+# step, so only Rin and the DAC resistors, whose line delay enters the loop, are split.
+SEGMENTS = {"rin": 4, "ru": 8, "r2": 1, "rff1": 1, "rff2": 1, "rf": 1}
 RESISTORS = ("rin", "ru", "r2", "rff1", "rff2", "rf")
 CAPACITORS = ("c1", "c2", "cx", "cvg")
 DAC_ELEMENTS = 7
@@ -124,19 +127,19 @@ class Figures:
 # from each run's folder (build/signoff/nitdsm.sim.BENCH/spec/BENCH/CORNER).
 MEASURED = {
     "typical": {
-        "int1": Figures(gain_db=61.74, gbw=13.38e6, crossover=4.849e6, pm_deg=72.57, beta=0.3915),
-        "int2": Figures(gain_db=42.99, gbw=11.53e6, crossover=7.244e6, pm_deg=84.20, beta=0.4794),
-        "summer": Figures(gain_db=61.44, gbw=21.85e6, crossover=5.827e6, pm_deg=61.29, beta=0.1719),
+        "int1": Figures(gain_db=61.83, gbw=13.38e6, crossover=4.879e6, pm_deg=72.23, beta=0.3933),
+        "int2": Figures(gain_db=43.03, gbw=13.38e6, crossover=7.399e6, pm_deg=79.38, beta=0.4770),
+        "summer": Figures(gain_db=61.44, gbw=25.41e6, crossover=6.414e6, pm_deg=67.50, beta=0.1613),
     },
     "slow": {
-        "int1": Figures(gain_db=63.39, gbw=10.22e6, crossover=3.883e6, pm_deg=72.59, beta=0.4271),
-        "int2": Figures(gain_db=45.07, gbw=8.21e6, crossover=5.642e6, pm_deg=90.97, beta=0.4835),
-        "summer": Figures(gain_db=62.43, gbw=15.84e6, crossover=4.550e6, pm_deg=69.33, beta=0.1870),
+        "int1": Figures(gain_db=63.48, gbw=10.23e6, crossover=3.908e6, pm_deg=72.29, beta=0.4293),
+        "int2": Figures(gain_db=45.12, gbw=9.54e6, crossover=5.834e6, pm_deg=87.20, beta=0.4814),
+        "summer": Figures(gain_db=62.43, gbw=18.60e6, crossover=4.960e6, pm_deg=73.86, beta=0.1774),
     },
     "fast": {
-        "int1": Figures(gain_db=60.13, gbw=18.32e6, crossover=6.275e6, pm_deg=73.27, beta=0.3519),
-        "int2": Figures(gain_db=40.30, gbw=15.30e6, crossover=8.722e6, pm_deg=75.70, beta=0.4726),
-        "summer": Figures(gain_db=58.56, gbw=28.46e6, crossover=6.990e6, pm_deg=52.51, beta=0.1620),
+        "int1": Figures(gain_db=60.21, gbw=18.34e6, crossover=6.312e6, pm_deg=72.89, beta=0.3533),
+        "int2": Figures(gain_db=40.35, gbw=17.73e6, crossover=8.847e6, pm_deg=71.13, beta=0.4700),
+        "summer": Figures(gain_db=58.56, gbw=33.70e6, crossover=7.782e6, pm_deg=59.58, beta=0.1502),
     },
 }
 
@@ -258,8 +261,8 @@ class Design:
         return {name: float(getattr(self, name)) for name in self.__dataclass_fields__}
 
 
-MEASURED_WITH = Design(rin=49998.6, ru=349998, c1=2.60437e-12, r2=550000, c2=6.33717e-12, rff1=113252, rff2=32512.8,
-                       rf=59997.8, cx=1.54256e-12, cvg=3.16825e-12)
+MEASURED_WITH = Design(rin=49998.6, ru=349998, c1=2.60437e-12, r2=550000, c2=6.36352e-12, rff1=115907, rff2=32706.2,
+                       rf=59999.7, cx=1.53536e-12, cvg=3.18136e-12)
 
 
 # connections of integrator1, integrator2 and summer
@@ -361,6 +364,10 @@ CELLS = {
     "integrator2": {"vgp": "int2.vgp", "vgm": "int2.vgm", "outp": None, "outm": None},
     "summer": {"vsp": "sum.vsp", "vsm": "sum.vsm", "outp": None, "outm": None},
 }
+
+# A drawn cell carries no estimated wire loads. Its extracted capacitance reaches the
+# model through the feedback factor of its loop bench.
+DRAWN = ("integrator1",)
 
 
 # ideal loop
@@ -480,8 +487,12 @@ def wire_loads(folder=ROOT / "spice"):
         for port, value in re.findall(r"^x\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", path.read_text(), re.M | re.I):
             if port.lower() not in ports:
                 raise ValueError(f"{path.name} puts a wire load on {port}, which the loop model does not have")
+            if cell in DRAWN:
+                raise ValueError(f"{path.name} is drawn, yet it puts an estimated wire load on {port}")
             if ports[port.lower()]:
                 loads[ports[port.lower()]] = spice_number(value)
+        if cell in DRAWN:
+            loads |= {node: 0.0 for node in ports.values() if node}
     missing = [node for ports in CELLS.values() for node in ports.values() if node and node not in loads]
     if missing:
         raise ValueError(f"no wire load for {', '.join(missing)} in {folder}")
@@ -1080,6 +1091,44 @@ def behavioural_codes(vin_fs, clocks, include=INCLUDE, opamps=None, conditions=C
     return simulate_codes(vin_fs, clocks, read_include(include), opamps, conditions)
 
 
+# the behavioural loop at one corner, from that corner's loop benches
+
+RUN_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed", re.I | re.M)
+
+
+def corner_deck(bench, header, netlist):
+    # the bench's own includes of the project's levels are made absolute, because it runs elsewhere
+    title, body = Path(bench).read_text().split("\n", 1)
+    body = re.sub(r"^(\.include\s+)(spice/\S+)", lambda match: f'{match[1]}"{ROOT / match[2]}"', body, flags=re.M | re.I)
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
+
+
+def run_loop_benches(header, netlist, folder, run=subprocess.run):
+    folders = {}
+    for stage in STAGES:
+        place = Path(folder) / BENCHES[stage]
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(corner_deck(ROOT / "benches" / f"{BENCHES[stage]}.sp", header, netlist))
+        done = run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (place / "run.log").write_text(log)
+        if done.returncode or RUN_ERRORS.search(log):
+            raise MeasurementError(f"{BENCHES[stage]} failed, see {place / 'run.log'}")
+        folders[stage] = place
+    return folders
+
+
+def corner_opamps(folders, rc, design):
+    return Opamps(**{stage: calibrate(stage, run_figures(folders[stage]), rc, design) for stage in STAGES})
+
+
+def corner_codes(vin_fs, clocks, folders, corner, include=INCLUDE):
+    # the benches ran with the include's values, and the loop takes the corner's RC with them
+    design = read_include(include)
+    rc = corner_rc(corner)
+    return simulate_codes(vin_fs, clocks, design, corner_opamps(folders, rc, design), Conditions(rc=rc))
+
+
 def code_spread(codes, window=SPREAD_WINDOW):
     first, last = window
     codes = np.asarray(codes)
@@ -1191,7 +1240,7 @@ def check(design, opamps=None, driver_delay=DRIVER_DELAY, netlist=LOOP, grid=Tru
 # generated include
 
 def _engineering(value, unit=""):
-    for factor, prefix in ((1e6, "meg"), (1e3, "k"), (1, ""), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+    for factor, prefix in ((1e6, "meg"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
         if abs(value) >= factor:
             return f"{value / factor:.6g}{prefix}{unit}"
     return f"{value:.6g}{unit}"
@@ -1200,11 +1249,13 @@ def _engineering(value, unit=""):
 def include_text(synthesis, driver_delay=DRIVER_DELAY):
     design = synthesis.design
     geometry = synthesis.geometry
+    peaks = evaluate(design, None, Conditions(rc=SWING_RC, driver_delay=driver_delay), substeps=SUBSTEPS).peaks
     lines = [
         "* loop filter component values, generated by python/nitdsm/loopfilter.py; do not edit",
         f"* rewrite with: {COMMAND}",
         f"* fitted to the opamps' loop-bench figures at the {FIT_CORNER} corner; DAC driver delay {driver_delay * 1e9:g} ns",
-        "* rppd of width res_w: ru is 8 series segments of ru_l, every other resistor 4 segments of its *_l",
+        "* rppd of width res_w: ru is 8 series segments of ru_l and rin 4 segments of rin_l;",
+        "* r2, rff1, rff2 and rf are one device each, of length *_l",
         "* cap_cmim: one square of side *_w per side, and one of side cvg_w across integrator2's virtual grounds",
         f".param res_w={_engineering(RESISTOR_WIDTH)}",
         ".param " + " ".join(f"{name}_l={geometry.lengths[name] * 1e6:.3f}u" for name in RESISTORS),
@@ -1212,6 +1263,10 @@ def include_text(synthesis, driver_delay=DRIVER_DELAY):
         "* values of that geometry in the typical models",
         ".param " + " ".join(f"{name}={_engineering(getattr(design, name))}" for name in RESISTORS),
         ".param " + " ".join(f"{name}={_engineering(getattr(design, name))}" for name in CAPACITORS),
+        f"* loop benches: each output's differential peak at {SWING_LEVEL_DB:g} dBFS and RC {SWING_RC:g}, rounded up to 1 mV,",
+        "* and the time from the DAC update to the next sample, in which the summer settles the Cx step",
+        ".param " + " ".join(f"{name}_peak={math.ceil(peaks[name] * 1e3)}m" for name in OUTPUTS)
+        + f" settle_time={_engineering(PERIOD - Conditions(driver_delay=driver_delay).delay)}",
     ]
     return "\n".join(lines) + "\n"
 

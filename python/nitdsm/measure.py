@@ -152,3 +152,52 @@ def supply_current(time, currents, start, stop, names=SUPPLIES):
         current = np.interp(grid, time, _trace(currents[name], f"current of {name}", time.size))
         total += abs(np.trapezoid(current, grid) / (stop - start))
     return total
+
+
+# simulator effort
+
+EFFORT = {
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "seconds": "Transient analysis time",
+}
+
+
+def simulator_effort(log):
+    # ngspice's `rusage everything` prints each figure as "Name = value"; a log
+    # that lacks one was cut short or came from another command.
+    found = {}
+    for key, label in EFFORT.items():
+        values = [line.split("=", 1)[1].split()[0] for line in log.splitlines()
+                  if line.strip().startswith(label + " =")]
+        if not values:
+            raise ValueError(f"the log has no '{label}'")
+        try:
+            found[key] = float(values[-1])
+        except ValueError:
+            raise ValueError(f"'{label}' is not a number: {values[-1]!r}") from None
+        if not math.isfinite(found[key]) or found[key] < 0:
+            raise ValueError(f"'{label}' is {values[-1]}")
+    if found["accepted"] == 0:
+        raise ValueError("no time point was accepted")
+    return found
+
+
+def points_per_phase(time, first_edge, period, start, bin_width):
+    # accepted time points a clock, by their place in the clock from the rising edge
+    time = _time(time)
+    first_edge = _number(first_edge, "first edge")
+    period = _number(period, "period")
+    start = _number(start, "start")
+    bin_width = _number(bin_width, "bin width")
+    if period <= 0 or not 0 < bin_width <= period:
+        raise ValueError(f"bins of {bin_width:g} s do not divide a period of {period:g} s")
+    after = time[time > start]
+    if after.size < 2:
+        raise ValueError(f"fewer than two time points after {start:g} s")
+    clocks = (after[-1] - start) / period
+    phase = (after - first_edge) % period
+    edges = np.arange(0, period + bin_width / 2, bin_width)
+    counts, _ = np.histogram(phase, bins=edges)
+    return edges[:-1], counts / clocks

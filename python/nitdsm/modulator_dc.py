@@ -18,7 +18,9 @@ LAST_CLOCK = measure.WINDOW[1]
 SUPPLY_RAMP = 5e-6
 RESET_RELEASE = 12e-6
 FIRST_EDGE = 100e-9
+CLOCK_EDGE = 1e-9
 SPREAD_BOUND = 0.3
+PHASE_BIN = 10e-9
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed", re.I | re.M)
 
@@ -40,10 +42,9 @@ def deck(header, netlist, vdd, vin_fs):
 {includes}
 .model logic_core d_cosim(simulation="{LOGIC}")
 
-* Without a shunt, ngspice's step control collapsed ("timestep too small, cause unrecorded")
-* about 90 ns after a rising clock edge, while the comparators' latch nodes float in reset.
-* A 10 GOhm shunt from every node leaks 0.1 nA per volt, far below every bias current.
-.option rshunt=1e10
+* The extracted integrator couples most of its nets to each other, and the default sparse
+* solver's fill-in on that matrix cost several times the device loading. KLU keeps it small.
+.option klu
 
 * supply and references ramp together from 0 V
 vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})
@@ -58,9 +59,10 @@ vinm inm_source 0 {inm}
 rinp inp_source inp 100
 rinm inm_source inm 100
 
-* clock and control pins with real edges
-vclock clk_source 0 pulse(0 {vdd} {FIRST_EDGE} 200p 200p {CLOCK_PERIOD / 2 - 200e-12} {CLOCK_PERIOD})
-rclock clk_source clk 50
+* clock and control pins with real edges; the clock pin has its pad capacitance
+vclock clk_source 0 pulse(0 {vdd} {FIRST_EDGE} {CLOCK_EDGE} {CLOCK_EDGE} {CLOCK_PERIOD / 2 - CLOCK_EDGE} {CLOCK_PERIOD})
+rclock clk_source clk 100
+cclock clk 0 1p
 vreset rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {vdd})
 vtest test_mode 0 0
 
@@ -70,6 +72,7 @@ xdut inp inm vrefp vrefn clk rst_n test_mode code0 code1 code2 vdd 0 modulator
 set wr_singlescale
 set wr_vecnames
 tran 20n {stop}
+rusage everything
 wrdata waves.txt v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)
 .endc
 .end
@@ -86,6 +89,20 @@ def read_waves(path):
     if table.shape[1] != len(expected):
         raise SystemExit(f"modulator_dc: {path} has rows of {table.shape[1]} values")
     return dict(zip(expected, table.T))
+
+
+def report_effort(log, time, release):
+    effort = measure.simulator_effort(log)
+    clocks = (time[-1] - release) / CLOCK_PERIOD
+    after = np.count_nonzero(time > release)
+    print(f"accepted_points = {effort['accepted']:.0f}")
+    print(f"rejected_pct = {100 * effort['rejected'] / (effort['accepted'] + effort['rejected']):.1f}")
+    print(f"iterations_per_point = {effort['iterations'] / (effort['accepted'] + effort['rejected']):.2f}")
+    print(f"points_per_clock = {after / clocks:.1f}")
+    print(f"points_before_release = {np.count_nonzero(time <= release)}")
+    bins, counts = measure.points_per_phase(time, FIRST_EDGE, CLOCK_PERIOD, release, PHASE_BIN)
+    print("accepted points a clock by 10 ns from the rising edge: "
+          + " ".join(f"{start * 1e9:.0f}:{count:.0f}" for start, count in zip(bins, counts)))
 
 
 def main():
@@ -115,7 +132,11 @@ def main():
     supply = measure.supply_current(time, {"vdd": waves["i(vsupply)"], "vrefp": waves["i(vrefp_source)"], "vrefn": waves["i(vrefn_source)"]},
                                     after[measure.WINDOW[0] - 1], after[measure.WINDOW[1]])
     inp, inm = measure.applied_input(vin_fs)
-    expected = loopfilter.code_spread(loopfilter.behavioural_codes(vin_fs, LAST_CLOCK))
+    try:
+        loops = loopfilter.run_loop_benches(required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), folder / "loops")
+        expected = loopfilter.code_spread(loopfilter.corner_codes(vin_fs, LAST_CLOCK, loops, required("SIGNOFF_CORNER")))
+    except (loopfilter.MeasurementError, ValueError) as error:
+        raise SystemExit(f"modulator_dc: the behavioural reference at this corner: {error}") from None
 
     print(f"vin_fs = {vin_fs}")
     print(f"applied_input_v = {inp - inm:.6f}")
@@ -126,6 +147,7 @@ def main():
     print(f"behavioural_spread = {expected:.4f}")
     print(f"supply_ua = {supply * 1e6:.3f}")
     print(f"cpu_s = {finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+    report_effort(log, time, release)
     if abs(spread - expected) > SPREAD_BOUND:
         raise SystemExit(f"modulator_dc: code spread {spread:.3f} differs from the behavioural loop's {expected:.3f} "
                          f"by more than {SPREAD_BOUND}, so the loop is not the designed one")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3). The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
+The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3), and a review of the first whole modulator found eight more (DR17 to DR24). The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
 
 Findings
 --------
@@ -54,7 +54,7 @@ Findings
      - minor
      - At RC -19% and -1 dBFS, y reaches 1.87 Vpp, within 0.07 V of the rails at 1.08 V.
      - The ladder has end resistors that shrink the thresholds to 0.8, and Rf is scaled by 0.8, so y shrinks with them (R3).
-     - The script prints the swings it sets. summer_loop and int1_loop print their output saturation margins.
+     - The script writes each output's peak at RC 0.81 and -1 dBFS into the generated values. int1_loop, int2_loop and summer_loop take their output devices to those peaks and fail when one leaves saturation (rows int1_out_sat, int2_out_sat and summer_out_sat).
    * - DR9
      - minor
      - The rppd temperature coefficient takes the RC product to -19.8% and +23.5%.
@@ -78,13 +78,13 @@ Findings
    * - DR13
      - minor
      - At the extreme taps X and Y move about VDD/2 ± 0.7 V when LC connects.
-     - Open. X and Y overshoot the rails by 156 mV at the typical corner and 73 mV at the fast corner, and no run yet separates the junction leakage from the off-current.
-     - quantizer_levels prints the peak of X and Y at the extreme levels (run outside CI). The item stands in signoff/pending.
+     - Closed with DR17. The overshoot came from the reset edges, not from LC. X and Y are reset to vmid (about 0.42 V), and the X to Y short conducts before the vmid switches, which leaves about 10 mV for under 1 ns.
+     - quantizer_levels prints the excursion of X and Y past either rail at the extreme taps, and a row of the project's own judges it at every corner.
    * - DR14
      - serious (estimated)
      - A floating C2MOS output leaks past the bridge threshold before the logic reads it at 162.8 ns.
      - The hold stage is a C2MOS latch that drives the bit until Ld rises again.
-     - comparator_offset at the fast corner prints the hold node at 162.8 ns and its margin to VDD/2.
+     - quantizer_levels prints the hold margin at 162.8 ns at every corner and fails below its bound.
    * - DR15
      - serious
      - With GBW fixed while RC moves, H∞ reaches about 22 at the RC corners.
@@ -95,6 +95,46 @@ Findings
      - 1,024-clock windows cannot resolve 0.03% unit mismatch.
      - Windows of 2^17 clocks, a parameter of the logic, and a histogram of the code in each window.
      - The test-mode model run and the logic bench with a short window are open (signoff/pending).
+   * - DR17
+     - serious
+     - While L is low, X, Y and the latch tails connect only to capacitors and off devices, so 7 of 30 seeded comparator runs at the slow corner failed the operating point and stopped.
+     - LR shorts X to Y, then LM sets X, Y and both tails to vmid, a replica-biased level in the ladder cell. While tracking, X and Y each leak to vmid through a replica-biased NMOS and PMOS in series. The modulator bench has no shunt.
+     - comparator_offset with 30 seeded samples at typical, slow and fast, and modulator_dc at every corner without a shunt.
+   * - DR18
+     - serious
+     - A modulator_dc run took 68 CPU minutes and the CI 72 minutes of wall time, against 10 and 30.
+     - The run prints its accepted and rejected points, iterations and the points in each 10 ns of the clock. The shunt and the segments of the loop resistors outside the DAC went, the clock pin has real edges and its pad capacitance, and KLU solves the extracted integrator. Looser tolerances still stop the run (doc/failures.rst).
+     - modulator_dc prints cpu_s, points_per_clock and its phase histogram. The CPU targets stand open in signoff/pending.
+   * - DR19
+     - serious
+     - The plate-transfer figure was read with both plates on the middle tap and y at VCMO, so it stayed near zero with the LC switches dead.
+     - comparator_offset judges plate_gain, the share of a y step that reaches X - Y. quantizer_levels runs at every corner.
+     - comparator_offset fails when plate_gain leaves 0.6 to 1.4 (a run with the LC switches removed gave -0.29 and failed). quantizer_levels fails on a wrong level.
+   * - DR20
+     - serious
+     - The summer's pair and tail margins, its Cx residual, the output saturation margins and the hold margin were printed but not judged.
+     - Each is judged at its bound, as the int1 and int2 operating points already were.
+     - Rows of the project's own in signoff/nitdsm.toml (summer_pair_sat, summer_tail_sat, summer_out_sat, summer_cx_residual, int1_out_sat, int2_pair_sat, int2_tail_sat, int2_out_sat) and the Error lines of the benches.
+   * - DR21
+     - moderate
+     - The code-spread reference of modulator_dc took the typical opamps and RC at every corner.
+     - modulator_dc runs the three loop benches at its own corner and feeds their figures and the corner's RC to the behavioural loop.
+     - modulator_dc at every corner prints behavioural_spread from that corner. The run with Cx open at each corner was not made.
+   * - DR22
+     - moderate
+     - summer_loop loaded y with 7 x 150 fF per side, six to ten times the real comparator input.
+     - summer_loop loads y with the quantizer cell itself, its clock held low so that the plates track y, and the loop filter was refitted.
+     - summer_loop, and the script's prediction of each loop bench within 0.2 degrees (tests/test_loopfilter.py).
+   * - DR23
+     - minor
+     - The ladder had no vss port.
+     - The ladder has vss, and its rppd bodies and tap capacitors return to it.
+     - The netlists of the quantizer. No drawn cell contains the ladder yet.
+   * - DR24
+     - serious, for one fix of DR17
+     - Holding X and Y while the plates track y inverts the decision, adds hysteresis on shared taps and loads vmid and y.
+     - Not taken. DR17 keeps the present order, in which the plates float from the sample and X and Y are reset while the plates sit on the taps.
+     - comparator_offset judges hysteresis at the middle tap. A shared-tap hysteresis run was not made.
    * - R1
      - serious
      - With Cx open the loop oscillates, and a bounded oscillation still averages to the right mean code, so mean_code and model_agreement pass.

@@ -147,3 +147,83 @@ Loop not settled at reset release
 ---------------------------------
 
 With a 2 us supply ramp and rst_n rising at 6 us, the first modulator runs showed the opamp output common modes between 0.05 and 0.2 V for several microseconds and x1 saturated at +1.2 V when rst_n rose, because the bias generator and the CMFB loops had not settled. The bench now ramps the supply over 5 us and releases rst_n at 12 us, and the 64 settling clocks follow from there.
+
+Where a modulator run spent its time
+------------------------------------
+
+A profile run of modulator_dc at the typical corner (the supply ramp and 12 us to the reset release, then 20 clocks, ``rusage everything`` after tran) took 702 CPU seconds for 49,960 accepted and 20,437 rejected time points (29%), with 3.3 Newton iterations a point and 85% of the time in device loading. After the reset release it took 882 accepted points a clock, in clusters at the rising clock edge (248 points in its first 20 ns), at 70 to 90 ns (200), at 100 to 110 ns (137) and at the DAC update at 160 to 170 ns (190), with one to nine points in every other 10 ns. The quantizer alone, with the same clock and a sine on y, took 810 points a clock, while the DAC and the first integrator alone took 85, so the comparators and their clock generator set the time step. The quantizer alone stopped with "timestep too small, trouble with node clk" once trtol was restored to 7, with 50 Ohm or with 100 Ohm and 1 pF at the clock pin, and the whole modulator stopped with reltol 1e-3 or trtol 7 in the supply ramp or soon after the reset release. The 10 GOhm shunt changed nothing at the typical corner (702 against 673 CPU seconds, the same points) and was removed. The cure was the comparator of the entry "Floating latch nodes" below.
+
+Extracted integrator slow in the default solver
+-----------------------------------------------
+
+The extracted integrator1 carries 1,713 capacitors, most of them between its own nets, and the default sparse solver's fill-in on that matrix made an int1_loop run take about 60 CPU seconds against 1.5 on the schematic, and a short DAC and integrator run more than ten times longer. With ``.option klu`` the same int1_loop run took 7.5 seconds with the same figures (69.60 and 57.87 degrees at the typical corner), and the short run took twice its schematic time. The modulator and loop benches set KLU. The noise bench does not, because KLU breaks .noise.
+
+Floating latch nodes
+--------------------
+
+While L was low the comparator's X and Y and its two tail nodes connected only to capacitors and off devices. At the slow corner 7 of 30 seeded comparator_offset samples failed the operating point and stopped with "timestep too small", and X and Y overshot the rails by 156 mV at the extreme taps. The reset now has two steps. LR shorts X to Y, so they share the latch's charge, and LM then sets X, Y and both tails to a mid-rail level vmid from the ladder cell. While they track, X and Y each leak to vmid through an NMOS and a PMOS in series, each biased from a replica, so neither is left floating and the droop over a clock is about 1 mV.
+
+Overshoot came from the reset edges
+-----------------------------------
+
+The first analysis put the overshoot at the moment LC connects the plates. A run showed that it came about 85 ns after the clock edge, from the L, LT and LR gate edges kicking the floating latch nodes (1.356 V peak at the typical corner). The X to Y short now conducts first, LT rises after LR, and the vmid switches close last. About 10 mV of overshoot for under 1 ns remains.
+
+Leak turned into a clamp
+------------------------
+
+A single NMOS leak from each latch node to vmid conducted microamperes whenever its node fell below vmid in the latch phase, and pulled vmid down to 0.29 V. An NMOS and a PMOS in series, each with its own replica bias, leak a few nanoamperes either way.
+
+Reset to vmid lifted the high node
+----------------------------------
+
+Setting X and Y to vmid directly lifted the low node first, and the latch's gate capacitance carried the high node to 1.45 V. The X to Y short now conducts before the vmid switches.
+
+Hysteresis from the leak devices
+--------------------------------
+
+Leak devices of 0.15/7.5 um stored the previous decision on their middle node and gave 7 mV of hysteresis. At 0.15/2 um the hysteresis is within 0.25 mV at the typical corner.
+
+Resistor ends left open in the layout
+-------------------------------------
+
+LVS first saw 118 separate rppd where the schematic has 18 series chains. With ``vias 0`` Magic's rppd heads carry Metal1 only from 0.07 to 0.23 um, and the metal stubs missed them. The stubs now start inside the heads.
+
+DRC faults of the first integrator1 layout
+------------------------------------------
+
+The MOS generator's default via options left Metal2 islands of 0.07 um² (M2.d), so they are set to 0. Painted tap contacts had no Metal1 end cap (M1.c1), so Metal1 is painted 0.06 um around them. Magic merged SalBlock across 0.2 um gaps and covered the heads of the shorter resistor between rppd and rhigh (Rppd.c, Rhi.d), so the compensation row's pitch is 2.4 um. The EXTBlocks of neighbouring resistors were too close at 1.6 um pitch (EXTB.b), so they are merged in the top cell. NMOS rows had ties only at their ends (LU.b), so a tie is added wherever two would lie more than 34 um apart.
+
+Phase margin lost to wiring
+---------------------------
+
+With every trunk along the right edge of integrator1, the extracted wiring came to 7.4 pF, and int1_pm fell to 61.4 degrees and int1_pm_cm to 43.1 degrees at the typical corner. Trunks beside their terminals and a new row order cut the wiring to 5.7 pF, and the margins to 69.6 and 57.9 degrees.
+
+Device probes lost in extraction
+--------------------------------
+
+Extraction renumbers the devices, so the int1 benches' probes of ota_p's devices failed on the extracted netlist. The benches now read copies of those devices, each held at its original's terminal voltages through voltage sensors that draw no current.
+
+Stale next-stage load
+---------------------
+
+After the loop resistors outside the DAC became single devices, the int1 benches still drew R2 and Rff1 as four segments of the new whole length, four times the load. They now use single devices.
+
+Summer Cx step unsettled at the slow corner
+-------------------------------------------
+
+With the real quantizer load, the zero of ota_n's compensation (RZ with CC) sat at 3.8 MHz, below the summing node's pole, and left a slow tail of about 45 ns. The residual of the Cx step at half a clock less the driver delay was 1.18% at the slow corner. CC is now 0.52 pF, which moves the zero to 4.4 MHz, and the residual is 0.13%.
+
+Loop model stopped by the drawn integrator1
+-------------------------------------------
+
+The loop-filter script read integrator1's estimated wire loads, which went when the block was drawn, and every model build stopped. A drawn cell now gets no estimated load, and an error if it still carries one.
+
+Looser tolerances after the comparator rework
+---------------------------------------------
+
+With the reworked comparator, no shunt and KLU, 20-clock runs of modulator_dc tried each looser setting once. trtol restored to 7 stopped with "timestep too small, cause unrecorded" at 17.8 us at the typical corner and at 8.0 us at the slow corner. reltol 1e-3 stopped at 7.0 us at the typical corner, and the trapezoidal method at 14.8 us. With the kit's settings (reltol 1e-4, gear, XSPICE's trtol of 1) the same run finished, with 972 accepted points a clock after the reset release and 851 CPU seconds on a loaded machine. The settings stay as they are, and the modulator run stays several times over its CPU target.
+
+Operating point with every supply at 0 V
+----------------------------------------
+
+At the slow corner the modulator's operating point at time 0, with the supply and references at 0 V, failed dynamic gmin, true gmin and source stepping and fell back to a transient operating point. The run now starts from every node at 0 V (uic), which is what the supply ramp describes.

@@ -200,22 +200,23 @@ def test_garbled_supply_input_fails(change):
 # simulator effort
 
 RUSAGE = """Total iterations = 231608
-Transient iterations = 231597
+Transient iterations = 463194
 Transient timepoints = 70397
 Accepted timepoints = 49960
 Rejected timepoints = 20437
-Transient analysis time = 702.788
+Total analysis time (seconds) = 702.861
+Transient analysis time = 1405.576
 Transient load time = 598.966
 """
 
 
 def test_simulator_effort_reads_rusage():
     effort = measure.simulator_effort("Circuit: deck\n" + RUSAGE)
-    assert effort == {"accepted": 49960, "rejected": 20437, "iterations": 231597, "seconds": 702.788}
+    assert effort == {"accepted": 49960, "rejected": 20437, "iterations": 231608, "seconds": 702.861}
 
 
 @pytest.mark.parametrize("log", ["", RUSAGE.replace("Rejected timepoints = 20437\n", ""),
-                                 RUSAGE.replace("= 702.788", "= fast"), RUSAGE.replace("= 49960", "= 0"),
+                                 RUSAGE.replace("= 702.861", "= fast"), RUSAGE.replace("= 49960", "= 0"),
                                  RUSAGE.replace("= 20437", "= nan")])
 def test_simulator_effort_fails_on_a_missing_or_garbled_log(log):
     with pytest.raises(ValueError):

@@ -156,11 +156,12 @@ def supply_current(time, currents, start, stop, names=SUPPLIES):
 
 # simulator effort
 
+# ngspice 45 counts the transient's own iterations and time twice when KLU is the solver, so the totals are read
 EFFORT = {
     "accepted": "Accepted timepoints",
     "rejected": "Rejected timepoints",
-    "iterations": "Transient iterations",
-    "seconds": "Transient analysis time",
+    "iterations": "Total iterations",
+    "seconds": "Total analysis time (seconds)",
 }
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from nitdsm import loopfilter, measure
 
 ROOT = Path(__file__).resolve().parents[2]
-LEVELS = ["loop_values", "integrator1", "integrator2", "summer", "quantizer", "dac", "modulator"]
+LEVELS = ["loop_values", "integrator2", "summer", "quantizer", "dac", "modulator"]
 LOGIC = ROOT / "build" / "logic" / "nitdsm_cosim.so"
 
 CLOCK_PERIOD = 1 / 3.072e6
@@ -46,7 +46,9 @@ def deck(header, netlist, vdd, vin_fs):
 * solver's fill-in on that matrix cost several times the device loading. KLU keeps it small.
 .option klu
 
-* supply and references ramp together from 0 V
+* Supply and references ramp together from 0 V, and the run starts from every node at 0 V (uic).
+* An operating point with every supply at 0 V is ill-posed, and at the slow corner its gmin and
+* source stepping failed.
 vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})
 vrefp_source refp_source 0 pwl(0 0 {SUPPLY_RAMP} 0.7)
 vrefn_source refn_source 0 pwl(0 0 {SUPPLY_RAMP} 0.1)
@@ -71,7 +73,7 @@ xdut inp inm vrefp vrefn clk rst_n test_mode code0 code1 code2 vdd 0 modulator
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n {stop}
+tran 20n {stop} uic
 rusage everything
 wrdata waves.txt v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)
 .endc

@@ -2,7 +2,7 @@
 
 nitdsm is a second-order continuous-time delta-sigma ADC for IHP SG13G2 (sg13_lv devices). It digitizes a 24 kHz band at a 3.072 MHz clock (OSR 64) with a 3-bit flash quantizer and a seven-element resistive DAC, from a 1.08 to 1.32 V supply over -40 to 125 C. The references Vrefp = 0.7 V and Vrefn = 0.1 V and the clock come from outside, so full scale is ±0.6 V differential around 0.4 V.
 
-The loop filter is CIFF. An active-RC first integrator with rppd input and DAC resistors and cap_cmim capacitors feeds a second integrator and a summing amplifier. Excess loop delay is compensated by the feed-in capacitor Cx from the first integrator's output into the summing node, so no second DAC is needed. The opamps are two-stage Miller designs with a class-AB output and continuous-time common-mode feedback on both stages (PMOS input pair in the first integrator, NMOS pair in the others). The quantizer is seven capacitively coupled latch comparators with a reset phase and a C2MOS hold, fed from an rppd ladder, with no preamplifier. The logic (ones count, data-weighted averaging and the test mode) is synthesisable SystemVerilog and runs beside the transistors in ngspice through d_cosim and Verilator.
+The loop filter is CIFF. An active-RC first integrator with rppd input and DAC resistors and cap_cmim capacitors feeds a second integrator and a summing amplifier. Excess loop delay is compensated by the feed-in capacitor Cx from the first integrator's output into the summing node, so no second DAC is needed. The opamps are two-stage Miller designs with a class-AB output and continuous-time common-mode feedback on both stages (PMOS input pair in the first integrator, NMOS pair in the others). The quantizer is seven capacitively coupled latch comparators with a two-step reset (X shorted to Y, then X, Y and the latch tails set to a replica-biased mid-rail level) and a C2MOS hold, fed from an rppd ladder, with no preamplifier. The first integrator is drawn in Magic, and the modulator's benches simulate its extracted netlist. The logic (ones count, data-weighted averaging and the test mode) is synthesisable SystemVerilog and runs beside the transistors in ngspice through d_cosim and Verilator.
 
 ## Block diagram
 
@@ -46,7 +46,7 @@ A transistor run of modulator_dc took 68 CPU minutes at the typical corner and 6
 
 ## Use
 
-The project needs the machine's EDA image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+The project needs the machine's EDA image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 
 Set-up, and the main job (the whole modulator on transistors at the typical corner, DC input at +FS/2):
 
@@ -63,10 +63,13 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 |---|---|
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make logic` | builds the logic into build/logic/nitdsm_cosim.so with Verilator (ngspice vlnggen) |
+| `make layout` | draws integrator1 with Magic into build/layout/integrator1.gds |
+| `make layout-png` | draws doc/integrator1_layout.png from that GDS |
 | `make loop` | runs the loop-filter script, which rewrites spice/loop_values.spice |
 | `make test` | the pytest tests |
 | `make modulator` | modulator_dc at the typical corner |
 | `make check` | tests, sign-off and the open items |
+| `make crossings` | each block's shortest bench at the corners where the ranges cross (benches/crossings.toml), outside CI |
 
 ## Layout of the sources
 
@@ -74,11 +77,12 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 |---|---|
 | xschem/ | leaf cells with symbols: ota_p, ota_n, comparator, ladder, dac_switch, clockgen, bias, vcm |
 | spice/ | the levels above: integrator1, integrator2, summer, quantizer, dac, modulator, and the generated loop_values.spice |
+| layout/ | the Magic script that draws integrator1, the marker-layer step and the picture script |
 | rtl/ | the logic and its d_cosim wrapper |
 | python/nitdsm/ | the loop-filter script and the measurement code |
-| benches/ | ngspice decks of the block benches |
-| signoff/ | the sign-off configuration, its locked limits and the open items |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| benches/ | ngspice decks of the block benches, and the crossing corners |
+| signoff/ | the sign-off configurations (nitdsm, and integrator1 for the drawn block), their locked limits and the open items |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review and the design failures |
 
 ## Packages

@@ -32,11 +32,12 @@ check: test
 # each block's shortest bench at the corners where the specification's ranges cross, outside CI
 CROSSING_BENCHES := int1_loop int1_noise int2_loop summer_loop comparator_offset quantizer_levels bias_startup modulator_dc
 CROSSING_CORNERS := slow,fast_low_supply,slow_mos_fast_passives,fast_mos_slow_passives
+JOBS ?= 1
 
 crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 	  echo "$$bench (exit $$?):"; grep -E '^(row |Error|.*failed)' build/crossings/$$bench.log; done
 

@@ -37,7 +37,7 @@ JOBS ?= 1
 crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 5 -j $(JOBS) \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 	  echo "$$bench (exit $$?):"; grep -E '^(row |Error|.*failed)' build/crossings/$$bench.log; done
 

@@ -57,6 +57,14 @@ The unit weights are measured as follows.
 
 Units match to about 0.03%, and one count in a window of 2^17 clocks is worth about 0.003% of a unit, so the windows must not be shortened on the tester.
 
+Layout
+------
+
+The first integrator is drawn (layout/integrator1.tcl, run by ``make layout``). Its input pair sits in two mirrored ABBA rows with dummies at both ends, Rin and the fourteen DAC resistors form one interleaved rppd array of 8 segments per DAC resistor with dummies, and C1 is a common-centroid array of four cap_cmim units per side. The block measures 240.9 by 453.1 um. The picture below is drawn from the GDS by layout/picture.py (``make layout-png``).
+
+.. image:: integrator1_layout.png
+   :width: 50%
+
 Performance
 -----------
 

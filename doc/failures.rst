@@ -227,3 +227,13 @@ Operating point with every supply at 0 V
 ----------------------------------------
 
 At the slow corner the modulator's operating point at time 0, with the supply and references at 0 V, failed dynamic gmin, true gmin and source stepping and fell back to a transient operating point. The run now starts from every node at 0 V (uic), which is what the supply ramp describes.
+
+Stops at the clock generator's receiver edges
+---------------------------------------------
+
+At the slow corner 4 of 30 seeded comparator_offset runs stop with "timestep too small", 26 ns or 127 to 137 ns after the clock edge, and the slow modulator run stops the same way 0.6 us after the reset release. In each case the slow RC ramp of a delay node (nb or ne) crosses its weak receiver while ngspice takes steps of 2 to 3 ns, the gates behind the receiver flip inside one step, and that step fails to converge. At the typical corner the same failure at the delay-E edge left one comparator's hold latch on its other state, so quantizer_levels reads two wrong levels there. The nodes that ngspice names (clk, vrefp, vrefn) are linear nodes of a matrix that is already badly conditioned. Ideal resistors in place of every rppd and rhigh did not remove it, and neither did KLU, which moved the stops to other samples. Standard-cell inverters (sg13g2_inv_1) in place of the four receivers let all 30 seeded comparator_offset runs finish at the slow corner, with an offset sigma of 5.46 mV, but quantizer_levels then stopped at the slow corner 1.43 us into its run, where it had finished before, so that change was not taken. The fix, receivers with well-driven edges that hold in every bench, or a clock generator built from the clock's two edges, is not built yet (signoff/pending, clockgen_receivers).
+
+Summer output stage at low supply and high temperature
+------------------------------------------------------
+
+At the crossing of ff, 1.08 V and 125 C, the summer's output devices leave saturation by 18 mV at the loop's peak swing of y. The fix, a wider output stage in ota_n or a smaller swing of y, is not built yet (signoff/pending, crossing_summer_out).

@@ -73,6 +73,8 @@ xdut inp inm vrefp vrefn clk rst_n test_mode code0 code1 code2 vdd 0 modulator
 .control
 set wr_singlescale
 set wr_vecnames
+* Every node of the whole modulator at every time point took about 9 GB a run, so only what is read is saved.
+save v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)
 tran 20n {stop} uic
 rusage everything
 wrdata waves.txt v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)

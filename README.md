@@ -83,7 +83,7 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | benches/ | ngspice decks of the block benches, and the crossing corners |
 | signoff/ | the sign-off configurations (nitdsm, and integrator1 for the drawn block), their locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review and the design failures |
+| doc/ | the datasheet, the design review, the design failures and the corner crossings |
 
 ## Packages
 

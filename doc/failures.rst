@@ -237,3 +237,8 @@ Summer output stage at low supply and high temperature
 ------------------------------------------------------
 
 At the crossing of ff, 1.08 V and 125 C, the summer's output devices leave saturation by 18 mV at the loop's peak swing of y. The fix, a wider output stage in ota_n or a smaller swing of y, is not built yet (signoff/pending, crossing_summer_out).
+
+Modulator runs killed for memory
+--------------------------------
+
+The modulator deck saved every node, and with the extracted integrator1 the run has 3,452 equations, so each run held about 7 GB of vectors two thirds of the way through. With three other runs beside the ones of the check, the kernel killed the fast-corner run. The deck now saves only the code bits, the clock, rst_n and the three supply currents that it reads.

@@ -92,7 +92,9 @@ def read_waves(path):
     table = np.loadtxt(lines[1:], ndmin=2)
     if table.shape[1] != len(expected):
         raise SystemExit(f"modulator_dc: {path} has rows of {table.shape[1]} values")
-    return dict(zip(expected, table.T))
+    # ngspice can write several rows at one time point where it retried a step; the last one stands
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    return dict(zip(expected, table[keep].T))
 
 
 def report_effort(log, time, release):

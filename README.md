@@ -20,29 +20,39 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff run signoff/nitdsm.toml` in a clean clone through `bash .ci/run`. The limits are the specification's. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit d96ee7f with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml (the commits after it change the modulator deck's save list and documents, and the figures were not made again after them). integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
-| Row | Bench | Limit | typical | slow | fast |
-|---|---|---|---|---|---|
-| int1_pm | int1_loop | ≥ 60 deg | 72.6 | 72.6 | 73.3 |
-| int1_pm_cm | int1_loop | ≥ 45 deg | 61.9 | 64.1 | 52.5 |
-| int2_pm | int2_loop | ≥ 45 deg | 84.1 | 91.0 | 75.6 |
-| int2_pm_cm | int2_loop | ≥ 45 deg | 76.1 | 78.2 | 75.6 |
-| summer_pm | summer_loop | ≥ 45 deg | 61.2 | 69.3 | 52.4 |
-| summer_pm_cm | summer_loop | ≥ 45 deg | 59.1 | 53.0 | 53.5 |
-| int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 |
-| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 4.72 | 3.87 (23 runs, open) | 4.52 |
-| bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 |
-| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | run stopped (open) | 0.00 |
-| function_typical (-FS/2) | modulator_dc | ±1.5 %FS | -0.056 | | |
-| supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.6 | | |
-| code spread, transistors against the behavioural loop (+FS/2) | modulator_dc | within 0.3 | 0.433 / 0.433 | | 0.600 / 0.433 |
-| sndr_peak | model | ≥ 78 dB | not built | not built | not built |
-| model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built |
+| Row | Bench | Limit | typical | slow | fast | Netlist |
+|---|---|---|---|---|---|---|
+| int1_pm | int1_loop | ≥ 60 deg | 69.6 | 69.8 | 70.1 | extracted |
+| int1_pm_cm | int1_loop | ≥ 45 deg | 57.9 | 60.0 | 50.6 | extracted |
+| int1_out_sat (own) | int1_loop | ≥ 0 mV | 222 | 196 | 232 | extracted |
+| int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 | extracted |
+| int2_pm | int2_loop | ≥ 45 deg | 79.5 | 87.3 | 71.3 | schematic |
+| int2_pm_cm | int2_loop | ≥ 45 deg | 76.6 | 78.6 | 76.1 | schematic |
+| int2 pair, tail, output margins (own) | int2_loop | ≥ 0 mV | 314, 243, 319 | 252, 163, 287 | 384, 308, 339 | schematic |
+| summer_pm | summer_loop | ≥ 45 deg | 67.8 | 74.1 | 59.8 | schematic |
+| summer_pm_cm | summer_loop | ≥ 45 deg | 63.8 | 69.2 | 58.8 | schematic |
+| summer pair, tail, output margins (own) | summer_loop | ≥ 0 mV | 307, 211, 84.6 | 246, 140, 52.8 | 375, 254, 102 | schematic |
+| summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.26 | 0.13 | 0.04 | schematic |
+| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 5.00 | 4.82 over 26 runs (open) | 5.28 | schematic |
+| quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 2 (open) | 0 | 0 | schematic |
+| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 12.5 | 12.1 | 9.9 | schematic |
+| hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | schematic |
+| vmid_level (own) | quantizer_levels | 300 to 600 mV | 418 | 426 | 412 | schematic |
+| bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 | schematic |
+| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | void (see below) | void, run stopped (open) | run killed (see below) | schematic, extracted integrator1 |
+| function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 (see below) | | | schematic, extracted integrator1 |
+| supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | void (see below) | | | schematic, extracted integrator1 |
+| sndr_peak | model | ≥ 78 dB | not built | not built | not built | model |
+| model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built | model |
 
-At the slow corner 7 of the 30 seeded comparator runs stop with ngspice's "timestep too small", so offset_sigma is void there and stands open. The sigma of the 23 runs that finished is given. The slow-corner modulator run stopped the same way at 41.1 us, so mean_code is void at that corner and stands open too.
+At the slow corner 4 of the 30 seeded comparator runs stop with ngspice's "timestep too small" at the clock generator's receiver edges, so offset_sigma, plate_gain and hysteresis are void there and stand open. The slow-corner modulator run stops the same way 0.6 us after the reset release, so mean_code is void at that corner. At the typical corner the same convergence failure leaves one hold latch on its other state in quantizer_levels. The cause and the fix tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
 
-A transistor run of modulator_dc took 68 CPU minutes at the typical corner and 65 at the fast corner (cpu_s of the runs above), against the 10 minutes aimed at, and that target stands open in signoff/pending. The slow-corner run had used about 33 CPU minutes when it stopped. The spec check of that CI run took 72 minutes of wall time on 8 cores, almost all of it the four modulator runs in parallel, against the 30 minutes aimed at.
+That CI run ended SIGNOFF FAIL, so the modulator rows above are not signed off. At the typical corner the +FS/2 run finished its transient, but the behavioural reference that modulator_dc builds from the three loop benches at the corner failed (int1_loop's operating point is singular on the extracted integrator in that deck), so mean_code and supply are void there. The -FS/2 run finished, and its measurement stopped on repeated time points in the waveform. The reader now keeps the last row of a repeated time point, and the same waveform read again gives a mean code of 1.750 (0.00 %FS), a code spread of 0.433 and 112.8 uA from the supplies at -FS/2. The fast-corner run was killed by the kernel for memory, beside three runs outside CI, after which the deck saves only what it reads. None of these three repairs has been through a whole CI run.
+
+The CI run took 100 minutes of wall time and 291 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each transistor modulator_dc run at the typical corner took about 95 CPU minutes, against the 10 aimed at, and the slow-corner run stopped after about 9. These targets stand open in signoff/pending.
+
 
 ## Use
 

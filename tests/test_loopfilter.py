@@ -413,6 +413,7 @@ def test_behavioural_codes_use_the_include():
 
 def test_a_corner_deck_reaches_the_project(tmp_path):
     bench = ROOT / "benches" / "summer_loop.sp"
+    (tmp_path / "cells.spice").write_text(".subckt ota_n inp inm outp outm\n.ends\n")
     lines = loopfilter.corner_deck(bench, tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()
     assert lines[0] == bench.read_text().splitlines()[0]
     assert lines[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
@@ -420,6 +421,18 @@ def test_a_corner_deck_reaches_the_project(tmp_path):
     print(includes)
     assert len(includes) == 3
     assert all(path.is_absolute() and path.is_file() for path in includes)
+
+
+def test_a_corner_deck_takes_an_extracted_integrator(tmp_path):
+    bench = ROOT / "benches" / "int1_loop.sp"
+    cells = ["integrator1 inp inm", "bias ibias1 ibias2 ibias3 vdd vss", "vcm vdd vcmo vss"]
+    text = "".join(f".subckt {cell}\n.ends\n" for cell in cells)
+    (tmp_path / "cells.spice").write_text(text.replace(".ends", "X1 xota_tail xota_pb vss nmos\n.ends", 1))
+    deck = loopfilter.corner_deck(bench, tmp_path / "header.spice", tmp_path / "cells.spice")
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert [Path(line.split(None, 1)[1].strip('"')).name for line in includes] == ["header.spice", "cells.spice", "loop_values.spice"]
+    assert "xint1.xota_tail" in deck and "xint1.xota_pb" in deck
+    assert "xint1.xota.o1p" in deck
 
 
 def test_corner_codes_take_the_corner_figures(tmp_path, monkeypatch):

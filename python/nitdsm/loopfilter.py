@@ -1096,10 +1096,31 @@ def behavioural_codes(vin_fs, clocks, include=INCLUDE, opamps=None, conditions=C
 RUN_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed", re.I | re.M)
 
 
+def defined_cells(text):
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+
+
 def corner_deck(bench, header, netlist):
-    # the bench's own includes of the project's levels are made absolute, because it runs elsewhere
+    # the bench runs elsewhere, so its includes are made absolute, and an include whose cells the
+    # netlist already holds is left out, so that the corner's cells are the ones simulated
     title, body = Path(bench).read_text().split("\n", 1)
-    body = re.sub(r"^(\.include\s+)(spice/\S+)", lambda match: f'{match[1]}"{ROOT / match[2]}"', body, flags=re.M | re.I)
+    cells_text = Path(netlist).read_text()
+    cells = defined_cells(cells_text)
+
+    def include(match):
+        path = ROOT / match[2]
+        if path.is_file() and defined_cells(path.read_text()) and defined_cells(path.read_text()) <= cells:
+            return f"* {match[2]} is in the netlist"
+        return f'{match[1]}"{path}"'
+
+    body = re.sub(r"^(\.include\s+)((?:spice|build)/\S+)", include, body, flags=re.M | re.I)
+
+    # an extracted cell is flat, so a node inside one of its instances is named instance_node
+    def node(match):
+        flat = f"{match[2]}_{match[3]}"
+        return f"{match[1]}.{flat}" if re.search(rf"\s{flat}(\s|$)", cells_text, flags=re.M | re.I) else match[0]
+
+    body = re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)\b", node, body, flags=re.I)
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 

@@ -458,6 +458,7 @@ def test_a_failed_loop_bench_run_fails(tmp_path):
     def ngspice(log, code=0):
         return lambda command, **options: subprocess.CompletedProcess(command, code, log, "")
 
+    (tmp_path / "cells.spice").write_text(".subckt ota_n inp inm outp outm\n.ends\n")
     for run in (ngspice("Error: summer input pair or tail out of saturation\n"), ngspice("", 1),
                 ngspice("Warning: source stepping failed\n")):
         with pytest.raises(MeasurementError):

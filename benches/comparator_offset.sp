@@ -54,7 +54,9 @@ let tread = 162.8n
 let cycle = 2
 let tstop = tfirst + cycle*tclk + tread
 stop when time > $&tstop
-tran 1n 20u 0 20n
+* The largest step is 1 ns. With 20 ns steps ngspice crossed a clock-generator receiver edge in
+* one step, and at the slow corner 4 of 30 seeded runs stopped there with timestep too small.
+tran 1n 20u 0 1n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply/2
 

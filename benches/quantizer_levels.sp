@@ -36,7 +36,9 @@ xw6 therm6 0 cparasitic c=20f
 xw7 therm7 0 cparasitic c=20f
 xwc clkout 0 cparasitic c=30f
 
-.tran 1n {tfirst+11*tclk+5n} 0 20n
+* The largest step is 1 ns, as in comparator_offset. With 20 ns steps a convergence failure at a
+* receiver edge of the clock generator left one hold latch on its other state at the typical corner.
+.tran 1n {tfirst+11*tclk+5n} 0 1n
 .control
 run
 let tclk = 325.52n

@@ -7,7 +7,7 @@ Each block's shortest bench was run once at the corners where the specification'
 
    make crossings CROSSING_BENCHES="int1_loop int2_loop summer_loop bias_startup comparator_offset quantizer_levels int1_noise"
 
-which runs ``signoff sim benches/crossings.toml BENCH`` at four corners. slow is the project's own slow corner (ss, 1.08 V, -40 C, wcs passives). fast_low_supply is ff at 1.08 V and 125 C with bcs passives. slow_mos_fast_passives is ss at 1.08 V and -40 C with bcs passives, and fast_mos_slow_passives is ff at 1.32 V and 125 C with wcs passives. Every row of signoff/nitdsm.toml is judged there as in CI, and comparator_offset draws 5 seeded samples at each corner. int1_loop and int1_noise simulate the extracted integrator1, and the other benches the schematic. modulator_dc was not run at these corners (signoff/pending).
+which runs ``signoff sim benches/crossings.toml BENCH`` at four corners. slow is the project's own slow corner (ss, 1.08 V, -40 C, wcs passives). fast_low_supply is ff at 1.08 V and 125 C with bcs passives. slow_mos_fast_passives is ss at 1.08 V and -40 C with bcs passives, and fast_mos_slow_passives is ff at 1.32 V and 125 C with wcs passives. Every row of signoff/nitdsm.toml is judged there as in CI, and comparator_offset and quantizer_levels draw 5 seeded samples at each corner. int1_loop and int1_noise simulate the extracted integrator1, and the other benches the schematic. modulator_dc was not run at these corners (signoff/pending).
 
 Results
 -------
@@ -80,38 +80,43 @@ Results
      - 6.35
      - 7.16
      - 6.17
-   * - quantizer_levels wrong_levels
+   * - quantizer_levels wrong_levels, nominal and 5 seeded
      - 0
      - 0
-     - **stopped**
+     - 0
      - 0
    * - quantizer_levels overshoot_mv
      - 12.1
-     - 8.5
-     - **stopped**
-     - 9.7
+     - 8.4
+     - 12.4
+     - 9.8
    * - quantizer_levels vmid_mv
      - 426
      - 364
-     - **stopped**
+     - 444
      - 413
+   * - quantizer_levels droop_xy_mv, worst of 5 seeded
+     - 0.04
+     - **1.04**
+     - 0.11
+     - 0.61
    * - comparator_offset runs finished of 5
-     - 4
      - 5
-     - **3**
      - 5
-   * - comparator_offset offset_mv, finished runs
-     - -4.4 to 2.1
+     - 5
+     - 5
+   * - comparator_offset offset_mv
+     - -4.6 to 7.9
      - -2.6 to 8.4
-     - -4.4 to 1.6
+     - -4.4 to 8.6
      - -2.6 to 7.6
-   * - comparator_offset hysteresis_mv, finished runs
-     - -0.25 to 1.75
+   * - comparator_offset hysteresis_mv
+     - 0.25 to 1.75
      - -0.25 to 0.25
-     - **1.75 to 6.25**
+     - **0.75 to 7.25**
      - -0.25 to 0.25
 
 Misses
 ------
 
-At fast_low_supply the summer's output devices leave saturation at the loop's peak swing of y (0.732 V differential), by 18 mV, and the bench fails, so its margins are not measured there. At slow_mos_fast_passives quantizer_levels stops with "timestep too small" 115 ns into the run, at a clock-generator receiver edge, the same fault that voids 4 of 30 comparator runs at the slow corner. The same receiver edges stop 2 of 5 comparator_offset runs at slow_mos_fast_passives, and two of the three that finished there show 5.75 and 6.25 mV of hysteresis, over the 5 mV bound. None of these is mended yet, and each stands in signoff/pending.
+At fast_low_supply the summer's output devices leave saturation at the loop's peak swing of y (0.732 V differential), by 18 mV, and the bench fails, so its margins are not measured there. The quantizer rows above come from a second run of the two comparator benches, after their largest time step was set to 1 ns (``make crossings CROSSING_BENCHES="comparator_offset quantizer_levels" JOBS=3``), and every one of their runs finished. At slow_mos_fast_passives two of the five seeded comparator_offset runs show 5.75 and 7.25 mV of hysteresis, over the 5 mV bound. At fast_low_supply one seeded quantizer_levels run shows 1.04 mV of x - y droop at comparator 4 while it tracks, over the 1 mV bound. None of these is mended yet, and each stands in signoff/pending.

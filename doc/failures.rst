@@ -233,6 +233,13 @@ Stops at the clock generator's receiver edges
 
 At the slow corner 4 of 30 seeded comparator_offset runs stop with "timestep too small", 26 ns or 127 to 137 ns after the clock edge, and the slow modulator run stops the same way 0.6 us after the reset release. In each case the slow RC ramp of a delay node (nb or ne) crosses its weak receiver while ngspice takes steps of 2 to 3 ns, the gates behind the receiver flip inside one step, and that step fails to converge. At the typical corner the same failure at the delay-E edge left one comparator's hold latch on its other state, so quantizer_levels reads two wrong levels there. The nodes that ngspice names (clk, vrefp, vrefn) are linear nodes of a matrix that is already badly conditioned. Ideal resistors in place of every rppd and rhigh did not remove it, and neither did KLU, which moved the stops to other samples. Standard-cell inverters (sg13g2_inv_1) in place of the four receivers let all 30 seeded comparator_offset runs finish at the slow corner, with an offset sigma of 5.46 mV, but quantizer_levels then stopped at the slow corner 1.43 us into its run, where it had finished before, so that change was not taken. The fix, receivers with well-driven edges that hold in every bench, or a clock generator built from the clock's two edges, is not built yet (signoff/pending, clockgen_receivers).
 
+Bounded time steps at the receiver edges
+----------------------------------------
+
+Three settings were tried on comparator_offset, each with all 30 seeded samples at the slow corner. A largest time step of 2 ns left one run stopping (sample 12, 2.4 us into it), vntol 1e-5 left one (sample 23) and abstol 1e-10 left two. With a largest step of 1 ns all 30 slow and all 30 typical runs finished, and quantizer_levels read every level right at the three corners, but fast sample 8 then stopped 53 ns after the first clock edge, where the delay-C ramp crosses its receiver. On that run the trapezoidal method, maxord 2, itl4 100 and xmu 0.49 each stopped at the same point. The two comparator benches keep the 1 ns step, which leaves one of 90 seeded runs void instead of four, so the stops are made rarer and not removed.
+
+The modulator did not take the bounded step. 20-clock runs at the typical corner took 984 accepted points a clock with the present settings, 1046 with a 2 ns step, 617 with a 2 ns step and trtol 7, and 559 with a 2 ns step and reltol 1e-3. Whole runs with the last of these stopped with "timestep too small" at 10.6 us at the typical corner (-FS/2) and at 8.7 us at the slow corner, and a 2 ns step alone stopped the slow run at 5.8 us, earlier than without it. The modulator deck keeps its settings, and modulator_cpu stays open.
+
 Summer output stage at low supply and high temperature
 ------------------------------------------------------
 

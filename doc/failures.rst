@@ -236,7 +236,7 @@ At the slow corner 4 of 30 seeded comparator_offset runs stop with "timestep too
 Bounded time steps at the receiver edges
 ----------------------------------------
 
-Three settings were tried on comparator_offset, each with all 30 seeded samples at the slow corner. A largest time step of 2 ns left one run stopping (sample 12, 2.4 us into it), vntol 1e-5 left one (sample 23) and abstol 1e-10 left two. With a largest step of 1 ns all 30 slow and all 30 typical runs finished, and quantizer_levels read every level right at the three corners, but fast sample 8 then stopped 53 ns after the first clock edge, where the delay-C ramp crosses its receiver. On that run the trapezoidal method, maxord 2, itl4 100 and xmu 0.49 each stopped at the same point. The two comparator benches keep the 1 ns step, which leaves one of 90 seeded runs void instead of four, so the stops are made rarer and not removed.
+Three settings were tried on comparator_offset, each with all 30 seeded samples at the slow corner. A largest time step of 2 ns left one run stopping (sample 12, 2.4 us into it), vntol 1e-5 left one (sample 23) and abstol 1e-10 left two. With a largest step of 1 ns all 30 slow and all 30 typical runs finished, and quantizer_levels read every level right at the three corners, but fast sample 8 then stopped 53 ns after the first clock edge, where the delay-C ramp crosses its receiver. On that run the trapezoidal method, maxord 2, itl4 100 and xmu 0.49 each stopped at the same point. The two comparator benches keep the 1 ns step, which leaves one of 90 seeded runs void instead of four, so the stops are made rarer and not removed. A trial netlist with about 12 fF on each of the four receiver outputs, so that no receiver edge is faster than its load allows, also left one of 90 runs stopping (typical sample 27, 94 ns after a clock edge), and it was not taken.
 
 The modulator did not take the bounded step. 20-clock runs at the typical corner took 984 accepted points a clock with the present settings, 1046 with a 2 ns step, 617 with a 2 ns step and trtol 7, and 559 with a 2 ns step and reltol 1e-3. Whole runs with the last of these stopped with "timestep too small" at 10.6 us at the typical corner (-FS/2) and at 8.7 us at the slow corner, and a 2 ns step alone stopped the slow run at 5.8 us, earlier than without it. The modulator deck keeps its settings, and modulator_cpu stays open.
 

@@ -20,14 +20,14 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit d96ee7f with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml (the commits after it change the modulator deck's save list and documents, and the figures were not made again after them). integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit 4b7457a with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The commit after it raises the modulator bench's time-out and changes documents, and the figures were not made again after it. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist |
 |---|---|---|---|---|---|---|
-| int1_pm | int1_loop | ≥ 60 deg | 69.6 | 69.8 | 70.1 | extracted |
-| int1_pm_cm | int1_loop | ≥ 45 deg | 57.9 | 60.0 | 50.6 | extracted |
-| int1_out_sat (own) | int1_loop | ≥ 0 mV | 222 | 196 | 232 | extracted |
-| int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 | extracted |
+| int1_pm | int1_loop | ≥ 60 deg | 69.6 | 69.8 | 70.1 | integrator1 extracted |
+| int1_pm_cm | int1_loop | ≥ 45 deg | 57.9 | 60.0 | 50.6 | integrator1 extracted |
+| int1_out_sat (own) | int1_loop | ≥ 0 mV | 222 | 196 | 232 | integrator1 extracted |
+| int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 | integrator1 extracted |
 | int2_pm | int2_loop | ≥ 45 deg | 79.5 | 87.3 | 71.3 | schematic |
 | int2_pm_cm | int2_loop | ≥ 45 deg | 76.6 | 78.6 | 76.1 | schematic |
 | int2 pair, tail, output margins (own) | int2_loop | ≥ 0 mV | 314, 243, 319 | 252, 163, 287 | 384, 308, 339 | schematic |
@@ -35,24 +35,26 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | summer_pm_cm | summer_loop | ≥ 45 deg | 63.8 | 69.2 | 58.8 | schematic |
 | summer pair, tail, output margins (own) | summer_loop | ≥ 0 mV | 307, 211, 84.6 | 246, 140, 52.8 | 375, 254, 102 | schematic |
 | summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.26 | 0.13 | 0.04 | schematic |
-| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 5.00 | 4.82 over 26 runs (open) | 5.28 | schematic |
-| quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 2 (open) | 0 | 0 | schematic |
-| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 12.5 | 12.1 | 9.9 | schematic |
+| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 4.96 | 5.46 | 5.37 over 29 runs (open) | schematic |
+| plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.91 to 0.92 | 1.00 to 1.11 | 0.88 to 0.92 over 29 runs (open) | schematic |
+| hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.75 | -0.25 to 2.25 | -0.25 to 0.25 over 29 runs (open) | schematic |
+| quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 0 | 0 | 0 | schematic |
+| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 12.6 | 12.1 | 9.9 | schematic |
 | hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | schematic |
 | vmid_level (own) | quantizer_levels | 300 to 600 mV | 418 | 426 | 412 | schematic |
+| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 1.12 | 0.08 | 1.97 | schematic |
 | bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 | schematic |
-| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | void (see below) | void, run stopped (open) | run killed (see below) | schematic, extracted integrator1 |
-| function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 (see below) | | | schematic, extracted integrator1 |
-| supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | void (see below) | | | schematic, extracted integrator1 |
+| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, run stopped (open) | -0.06 | integrator1 extracted |
+| function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 | | | integrator1 extracted |
+| supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
 | sndr_peak | model | ≥ 78 dB | not built | not built | not built | model |
 | model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built | model |
 
-At the slow corner 4 of the 30 seeded comparator runs stop with ngspice's "timestep too small" at the clock generator's receiver edges, so offset_sigma, plate_gain and hysteresis are void there and stand open. The slow-corner modulator run stops the same way 0.6 us after the reset release, so mean_code is void at that corner. At the typical corner the same convergence failure leaves one hold latch on its other state in quantizer_levels. The cause and the fix tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
+The comparator benches take a largest time step of 1 ns. With it, quantizer_levels reads every level right at the three corners, and 89 of the 90 seeded comparator_offset runs finish. Fast sample 8 stops with ngspice's "timestep too small" 53 ns after the first clock edge, at a receiver edge of the clock generator, so offset_sigma, plate_gain and hysteresis stand open at the fast corner. The slow-corner modulator run stops the same way at 12.6 us, just after the reset release, so mean_code is void at that corner. The causes and the settings tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
 
-That CI run ended SIGNOFF FAIL, so the modulator rows above are not signed off. At the typical corner the +FS/2 run finished its transient, but the behavioural reference that modulator_dc builds from the three loop benches at the corner failed (int1_loop's operating point is singular on the extracted integrator in that deck), so mean_code and supply are void there. The -FS/2 run finished, and its measurement stopped on repeated time points in the waveform. The reader now keeps the last row of a repeated time point, and the same waveform read again gives a mean code of 1.750 (0.00 %FS), a code spread of 0.433 and 112.8 uA from the supplies at -FS/2. The fast-corner run was killed by the kernel for memory, beside three runs outside CI, after which the deck saves only what it reads. None of these three repairs has been through a whole CI run.
+At the typical corner both modulator runs read the ideal mean code, 5.250 at +FS/2 and 1.750 at -FS/2, with a code spread of 0.433 against 0.433 from the behavioural loop built from the corner's own loop benches (DR21). The fast run read 5.246 (-0.06 %FS) with a code spread of 0.611 against 0.433, inside the 0.3 that the check allows. The supplies drew 112.8 uA at +FS/2.
 
-The CI run took 100 minutes of wall time and 291 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each transistor modulator_dc run at the typical corner took about 95 CPU minutes, against the 10 aimed at, and the slow-corner run stopped after about 9. These targets stand open in signoff/pending.
-
+The CI run took 105 minutes of wall time and 347 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each modulator_dc run at the typical and fast corners took 94 to 98 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at, and the slow-corner run stopped after 10. The typical runs ended within a minute of the bench's time-out of 100 minutes in that run, so the time-out is now 110 minutes, which still ends the whole CI inside its 120. These targets stand open in signoff/pending.
 
 ## Use
 

@@ -236,9 +236,9 @@ At the slow corner 4 of 30 seeded comparator_offset runs stop with "timestep too
 Bounded time steps at the receiver edges
 ----------------------------------------
 
-Three settings were tried on comparator_offset, each with all 30 seeded samples at the slow corner. A largest time step of 2 ns left one run stopping (sample 12, 2.4 us into it), vntol 1e-5 left one (sample 23) and abstol 1e-10 left two. With a largest step of 1 ns all 30 slow and all 30 typical runs finished, and quantizer_levels read every level right at the three corners, but fast sample 8 then stopped 53 ns after the first clock edge, where the delay-C ramp crosses its receiver. On that run the trapezoidal method, maxord 2, itl4 100 and xmu 0.49 each stopped at the same point. The two comparator benches keep the 1 ns step, which leaves one of 90 seeded runs void instead of four, so the stops are made rarer and not removed. A trial netlist with about 12 fF on each of the four receiver outputs, so that no receiver edge is faster than its load allows, also left one of 90 runs stopping (typical sample 27, 94 ns after a clock edge), and it was not taken.
+Three settings were tried on comparator_offset, each with all 30 seeded samples at the slow corner (``signoff sim signoff/nitdsm.toml comparator_offset --corner slow --samples 30``, schematic netlists). A largest time step of 2 ns left one run stopping (sample 12, 2.4 us into it), vntol 1e-5 left one (sample 23) and abstol 1e-10 left two. With a largest step of 1 ns all 30 slow and all 30 typical runs finished, and quantizer_levels read every level right at the three corners, but fast sample 8 then stopped 53 ns after the first clock edge, where the delay-C ramp crosses its receiver. On that run the trapezoidal method, maxord 2, itl4 100 and xmu 0.49 each stopped at the same point. The two comparator benches keep the 1 ns step, which leaves one of 90 seeded runs void instead of four, so the stops are made rarer and not removed. A trial netlist with about 12 fF on each of the four receiver outputs, so that no receiver edge is faster than its load allows, also left one of 90 runs stopping (typical sample 27, 94 ns after a clock edge), and it was not taken.
 
-The modulator did not take the bounded step. 20-clock runs at the typical corner took 984 accepted points a clock with the present settings, 1046 with a 2 ns step, 617 with a 2 ns step and trtol 7, and 559 with a 2 ns step and reltol 1e-3. Whole runs with the last of these stopped with "timestep too small" at 10.6 us at the typical corner (-FS/2) and at 8.7 us at the slow corner, and a 2 ns step alone stopped the slow run at 5.8 us, earlier than without it. The modulator deck keeps its settings, and modulator_cpu stays open.
+The modulator did not take the bounded step. 20-clock runs of the modulator_dc deck at the typical corner, on the extracted integrator1 and every other block's schematic, took 984 accepted points a clock with the present settings, 1046 with a 2 ns step, 617 with a 2 ns step and trtol 7, and 559 with a 2 ns step and reltol 1e-3. Whole runs with the last of these stopped with "timestep too small" at 10.6 us at the typical corner (-FS/2) and at 8.7 us at the slow corner, and a 2 ns step alone stopped the slow run at 5.8 us, earlier than without it. The modulator deck keeps its settings, and modulator_cpu stays open.
 
 Summer output stage at low supply and high temperature
 ------------------------------------------------------
@@ -249,3 +249,19 @@ Modulator runs killed for memory
 --------------------------------
 
 The modulator deck saved every node, and with the extracted integrator1 the run has 3,452 equations, so each run held about 7 GB of vectors two thirds of the way through. With three other runs beside the ones of the check, the kernel killed the fast-corner run. The deck now saves only the code bits, the clock, rst_n and the three supply currents that it reads.
+
+Corner reference on the extracted integrator
+--------------------------------------------
+
+The first CI run with the extracted integrator1 voided mean_code and supply at the typical corner. modulator_dc builds its behavioural reference from the loop benches at the corner, and int1_loop's sensors named nodes inside the schematic's opamp instance (xint1.xota.tail). The extracted cell is flat and names them xint1.xota_tail, so the sensors hung on new floating nodes and the operating point was singular. The deck builder now maps such names to the flat ones and leaves out includes whose cells the netlist already holds.
+
+Modulator runs at the bench's time-out
+--------------------------------------
+
+A typical modulator_dc run takes about 98 CPU minutes on one core, and with its measurement about 99 minutes of its bench's 100-minute time-out. A CI run made beside other simulations timed both typical runs out. The time-out is now 110 minutes, which still ends the whole CI inside its 120 minutes on this machine. The fix is a cheaper modulator run (signoff/pending, modulator_cpu).
+
+Comparator misses at the crossings
+----------------------------------
+
+Once every comparator run finished at the crossings, two misses showed. At ss MOS with bcs passives two of five seeded comparator_offset runs trip 5.75 and 7.25 mV apart after a 1 and after a 0, and at ff, 1.08 V and 125 C one of five seeded quantizer_levels runs lets x - y drift by 1.04 mV while it tracks. Neither cause has been traced to a device yet, and neither is mended (signoff/pending, crossing_quantizer).
+

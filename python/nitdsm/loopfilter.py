@@ -1109,7 +1109,8 @@ def corner_deck(bench, header, netlist):
 
     def include(match):
         path = ROOT / match[2]
-        if path.is_file() and defined_cells(path.read_text()) and defined_cells(path.read_text()) <= cells:
+        held = defined_cells(path.read_text()) if path.is_file() else set()
+        if held and held <= cells:
             return f"* {match[2]} is in the netlist"
         return f'{match[1]}"{path}"'
 

@@ -20,7 +20,7 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit 4b7457a with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The commit after it raises the modulator bench's time-out and changes documents, and the figures were not made again after it. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit 4b7457a with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The commits after it raise the modulator bench's time-out, remove a repeated file read in the loop-deck builder without changing its output, and change documents, and the figures were not made again after them. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The comparator benches take a largest time step of 1 ns. With it, quantizer_leve
 
 At the typical corner both modulator runs read the ideal mean code, 5.250 at +FS/2 and 1.750 at -FS/2, with a code spread of 0.433 against 0.433 from the behavioural loop built from the corner's own loop benches (DR21). The fast run read 5.246 (-0.06 %FS) with a code spread of 0.611 against 0.433, inside the 0.3 that the check allows. The supplies drew 112.8 uA at +FS/2.
 
-The CI run took 105 minutes of wall time and 347 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each modulator_dc run at the typical and fast corners took 94 to 98 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at, and the slow-corner run stopped after 10. The typical runs ended within a minute of the bench's time-out of 100 minutes in that run, so the time-out is now 110 minutes, which still ends the whole CI inside its 120. These targets stand open in signoff/pending.
+The CI run took 105 minutes of wall time and 347 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each modulator_dc run at the typical and fast corners took 94 to 98 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at, and the slow-corner run stopped after 10 minutes. On a 2-core machine the same 347 CPU minutes would take about 175 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The typical runs ended within a minute of the bench's time-out of 100 minutes in that run, so the time-out is now 110 minutes, which still ends the whole CI inside its 120. These targets stand open in signoff/pending.
 
 ## Use
 

@@ -119,4 +119,4 @@ Results
 Misses
 ------
 
-At fast_low_supply the summer's output devices leave saturation at the loop's peak swing of y (0.732 V differential), by 18 mV, and the bench fails, so its margins are not measured there. The quantizer rows above come from a second run of the two comparator benches, after their largest time step was set to 1 ns (``make crossings CROSSING_BENCHES="comparator_offset quantizer_levels" JOBS=3``), and every one of their runs finished. At slow_mos_fast_passives two of the five seeded comparator_offset runs show 5.75 and 7.25 mV of hysteresis, over the 5 mV bound. At fast_low_supply one seeded quantizer_levels run shows 1.04 mV of x - y droop at comparator 4 while it tracks, over the 1 mV bound. None of these is mended yet, and each stands in signoff/pending.
+At fast_low_supply the summer's output devices leave saturation at the loop's peak swing of y (0.732 V differential), by 18 mV, and the bench fails, so its margins are not measured there. The quantizer rows above come from a second run of the two comparator benches, after their largest time step was set to 1 ns (``make crossings CROSSING_BENCHES="comparator_offset quantizer_levels" JOBS=3``), and every one of their runs finished. At slow_mos_fast_passives two of the five seeded comparator_offset runs show 5.75 and 7.25 mV of hysteresis, over the 5 mV bound. At fast_low_supply one seeded quantizer_levels run shows 1.04 mV of x - y droop at comparator 4 while it tracks, over the 1 mV bound. None of these is mended yet, and each stands in signoff/pending. These runs were made before the benches set 1 aF from each node to ground (cshunt), and they were not made again after it.

@@ -231,7 +231,7 @@ At the slow corner the modulator's operating point at time 0, with the supply an
 Stops at the clock generator's receiver edges
 ---------------------------------------------
 
-At the slow corner 4 of 30 seeded comparator_offset runs stop with "timestep too small", 26 ns or 127 to 137 ns after the clock edge, and the slow modulator run stops the same way 0.6 us after the reset release. In each case the slow RC ramp of a delay node (nb or ne) crosses its weak receiver while ngspice takes steps of 2 to 3 ns, the gates behind the receiver flip inside one step, and that step fails to converge. At the typical corner the same failure at the delay-E edge left one comparator's hold latch on its other state, so quantizer_levels reads two wrong levels there. The nodes that ngspice names (clk, vrefp, vrefn) are linear nodes of a matrix that is already badly conditioned. Ideal resistors in place of every rppd and rhigh did not remove it, and neither did KLU, which moved the stops to other samples. Standard-cell inverters (sg13g2_inv_1) in place of the four receivers let all 30 seeded comparator_offset runs finish at the slow corner, with an offset sigma of 5.46 mV, but quantizer_levels then stopped at the slow corner 1.43 us into its run, where it had finished before, so that change was not taken. The fix, receivers with well-driven edges that hold in every bench, or a clock generator built from the clock's two edges, is not built yet (signoff/pending, clockgen_receivers).
+At the slow corner 4 of 30 seeded comparator_offset runs stop with "timestep too small", 26 ns or 127 to 137 ns after the clock edge, and the slow modulator run stops the same way 0.6 us after the reset release. In each case the slow RC ramp of a delay node (nb or ne) crosses its weak receiver while ngspice takes steps of 2 to 3 ns, the gates behind the receiver flip inside one step, and that step fails to converge. At the typical corner the same failure at the delay-E edge left one comparator's hold latch on its other state, so quantizer_levels reads two wrong levels there. The nodes that ngspice names (clk, vrefp, vrefn) are linear nodes of a matrix that is already badly conditioned. Ideal resistors in place of every rppd and rhigh did not remove it, and neither did KLU, which moved the stops to other samples. Standard-cell inverters (sg13g2_inv_1) in place of the four receivers let all 30 seeded comparator_offset runs finish at the slow corner, with an offset sigma of 5.46 mV, but quantizer_levels then stopped at the slow corner 1.43 us into its run, where it had finished before, so that change was not taken. Receivers with well-driven edges, or a clock generator built from the clock's two edges, were the fix looked at next. The entry "Newton failures at every step" below found the cause in the simulation instead, and the generator stands as it is.
 
 Bounded time steps at the receiver edges
 ----------------------------------------
@@ -265,3 +265,12 @@ Comparator misses at the crossings
 
 Once every comparator run finished at the crossings, two misses showed. At ss MOS with bcs passives two of five seeded comparator_offset runs trip 5.75 and 7.25 mV apart after a 1 and after a 0, and at ff, 1.08 V and 125 C one of five seeded quantizer_levels runs lets x - y drift by 1.04 mV while it tracks. Neither cause has been traced to a device yet, and neither is mended (signoff/pending, crossing_quantizer).
 
+Newton failures at every step
+-----------------------------
+
+Fast sample 8 of comparator_offset stopped 72.8 ns into its run, where a delay ramp of the clock generator crosses its receiver, at the same time point with the gear and trapezoidal methods, maxord 2, itl4 100 and xmu 0.49. ngspice cut the step down to 1.25e-21 s and the Newton iteration failed at every step. At such a step every capacitance holds its node, so an iteration that still fails points at a node whose row of the Jacobian is not held by a capacitance. The node that ngspice names (clk here, vrefp or vrefn in other runs) is only the first one that it tests. With 1 aF from every node to ground (``.option cshunt=1e-18``) the same run went through. All 30 seeded comparator_offset runs then finished at each of the three corners, quantizer_levels read every level right at each corner, and the slow-corner modulator_dc run, cut at 16 us, went past the 12.6 us where it had stopped. 1 aF is under a hundredth of the gate capacitance of the smallest transistor in the design, and it adds no DC path, unlike the rshunt that the comparator rework removed. The option is set for every bench of signoff/nitdsm.toml.
+
+Looser tolerances with the node capacitance
+-------------------------------------------
+
+With cshunt set, 20-clock runs of modulator_dc (cut at 18.5 us, typical corner) tried looser settings once each. trtol 7 stopped with "timestep too small, cause unrecorded" at 13.2 us, reltol 1e-3 at 8.0 us, and both together at 3.4 us, and both together at the slow corner at 2.8 us. Each stop lies 85 to 91 ns after a rising clock edge, in the comparators' reset. With a cshunt of 0.1 fF, reltol 1e-3 stopped at 7.3 us and trtol 7 at 6.0 us. quantizer_levels with reltol 1e-3 read one wrong level at the typical corner and two at the fast corner, and stopped at the slow corner 2.3 ns after a clock edge, so that tolerance is too coarse for the comparators whatever the logic does. The modulator deck keeps reltol 1e-4 and XSPICE's trtol of 1, and a run stays at about 95 CPU minutes (signoff/pending, modulator_cpu).

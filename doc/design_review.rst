@@ -98,7 +98,7 @@ Findings
    * - DR17
      - serious
      - While L is low, X, Y and the latch tails connect only to capacitors and off devices, so 7 of 30 seeded comparator runs at the slow corner failed the operating point and stopped.
-     - LR shorts X to Y, then LM sets X, Y and both tails to vmid, a replica-biased level in the ladder cell. While tracking, X and Y each leak to vmid through a replica-biased NMOS and PMOS in series. The modulator bench has no shunt. Every bench sets 1 aF from each node to ground (cshunt), which lets the Newton iteration through the clock generator's receiver edges, and all 90 seeded comparator runs and the slow modulator run finish (doc/failures.rst). The comparator benches keep a largest time step of 1 ns.
+     - LR shorts X to Y, then LM sets X, Y and both tails to vmid, a replica-biased level in the ladder cell. While tracking, X and Y each leak to vmid through a replica-biased NMOS and PMOS in series. The modulator bench has no shunt. Every bench sets 1 aF from each node to ground (cshunt), which lets the Newton iteration through the clock generator's receiver edges, and all 90 seeded comparator runs finish. The slow modulator run now goes to 53.3 us and stops there on the truncation error (doc/failures.rst). The comparator benches keep a largest time step of 1 ns.
      - comparator_offset with 30 seeded samples at typical, slow and fast, and modulator_dc at every corner without a shunt.
    * - DR18
      - serious

@@ -268,7 +268,7 @@ Once every comparator run finished at the crossings, two misses showed. At ss MO
 Newton failures at every step
 -----------------------------
 
-Fast sample 8 of comparator_offset stopped 72.8 ns into its run, where a delay ramp of the clock generator crosses its receiver, at the same time point with the gear and trapezoidal methods, maxord 2, itl4 100 and xmu 0.49. ngspice cut the step down to 1.25e-21 s and the Newton iteration failed at every step. At such a step every capacitance holds its node, so an iteration that still fails points at a node whose row of the Jacobian is not held by a capacitance. The node that ngspice names (clk here, vrefp or vrefn in other runs) is only the first one that it tests. With 1 aF from every node to ground (``.option cshunt=1e-18``) the same run went through. All 30 seeded comparator_offset runs then finished at each of the three corners, quantizer_levels read every level right at each corner, and the slow-corner modulator_dc run, cut at 16 us, went past the 12.6 us where it had stopped. 1 aF is under a hundredth of the gate capacitance of the smallest transistor in the design, and it adds no DC path, unlike the rshunt that the comparator rework removed. The option is set for every bench of signoff/nitdsm.toml.
+Fast sample 8 of comparator_offset stopped 72.8 ns into its run, where a delay ramp of the clock generator crosses its receiver, at the same time point with the gear and trapezoidal methods, maxord 2, itl4 100 and xmu 0.49. ngspice cut the step down to 1.25e-21 s and the Newton iteration failed at every step. At such a step every capacitance holds its node, so an iteration that still fails points at a node whose row of the Jacobian is not held by a capacitance. The node that ngspice names (clk here, vrefp or vrefn in other runs) is only the first one that it tests. With 1 aF from every node to ground (``.option cshunt=1e-18``) the same run went through. All 30 seeded comparator_offset runs then finished at each of the three corners, quantizer_levels read every level right at each corner, and the slow-corner modulator_dc run went past the 12.6 us where it had stopped. The whole slow run of the next CI then stopped at 53.3 us, 130 ns after a rising clock edge, with "timestep too small, cause unrecorded", which is a time step cut by the truncation error and not a failed iteration, so mean_code stays void at that corner. 1 aF is under a hundredth of the gate capacitance of the smallest transistor in the design, and it adds no DC path, unlike the rshunt that the comparator rework removed. The option is set for every bench of signoff/nitdsm.toml.
 
 Looser tolerances with the node capacitance
 -------------------------------------------

@@ -20,7 +20,7 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit 4b7457a with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The commits after it raise the modulator bench's time-out, remove a repeated file read in the loop-deck builder without changing its output, and change documents, and the figures were not made again after them. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit 00695c5 with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The commit after it changes documents and the wording of one reason in signoff/pending, and the figures were not made again after it. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist |
 |---|---|---|---|---|---|---|
@@ -35,26 +35,26 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | summer_pm_cm | summer_loop | ≥ 45 deg | 63.8 | 69.2 | 58.8 | schematic |
 | summer pair, tail, output margins (own) | summer_loop | ≥ 0 mV | 307, 211, 84.6 | 246, 140, 52.8 | 375, 254, 102 | schematic |
 | summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.26 | 0.13 | 0.04 | schematic |
-| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 4.96 | 5.46 | 5.37 over 29 runs (open) | schematic |
-| plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.91 to 0.92 | 1.00 to 1.11 | 0.88 to 0.92 over 29 runs (open) | schematic |
-| hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.75 | -0.25 to 2.25 | -0.25 to 0.25 over 29 runs (open) | schematic |
+| offset_sigma (30 seeded samples) | comparator_offset | ≤ 18 mV | 4.96 | 5.49 | 5.28 | schematic |
+| plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.91 to 0.92 | 1.00 to 1.11 | 0.88 to 0.92 | schematic |
+| hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.75 | -0.25 to 2.25 | -0.25 to 0.25 | schematic |
 | quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 0 | 0 | 0 | schematic |
 | latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 12.6 | 12.1 | 9.9 | schematic |
 | hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | schematic |
 | vmid_level (own) | quantizer_levels | 300 to 600 mV | 418 | 426 | 412 | schematic |
 | tracking_droop (own) | quantizer_levels | ≤ 5 mV | 1.12 | 0.08 | 1.97 | schematic |
 | bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 | schematic |
-| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, run stopped (open) | -0.06 | integrator1 extracted |
+| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, run stopped at 53.3 us (open) | -0.06 | integrator1 extracted |
 | function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 | | | integrator1 extracted |
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
 | sndr_peak | model | ≥ 78 dB | not built | not built | not built | model |
 | model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built | model |
 
-The comparator benches take a largest time step of 1 ns. With it, quantizer_levels reads every level right at the three corners, and 89 of the 90 seeded comparator_offset runs finish. Fast sample 8 stops with ngspice's "timestep too small" 53 ns after the first clock edge, at a receiver edge of the clock generator, so offset_sigma, plate_gain and hysteresis stand open at the fast corner. The slow-corner modulator run stops the same way at 12.6 us, just after the reset release, so mean_code is void at that corner. The causes and the settings tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
+Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). Without that capacitance ngspice's Newton iteration could fail at every time step where a delay ramp of the clock generator crosses its receiver, and the runs stopped with "timestep too small". With it, all 90 seeded comparator_offset runs finish, and quantizer_levels reads every level right at the three corners. The comparator benches also take a largest time step of 1 ns. The slow-corner modulator run now goes to 53.3 us, where it stops in the comparators' reset on the truncation error, so mean_code is void at that corner. The causes and the settings tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
 
 At the typical corner both modulator runs read the ideal mean code, 5.250 at +FS/2 and 1.750 at -FS/2, with a code spread of 0.433 against 0.433 from the behavioural loop built from the corner's own loop benches (DR21). The fast run read 5.246 (-0.06 %FS) with a code spread of 0.611 against 0.433, inside the 0.3 that the check allows. The supplies drew 112.8 uA at +FS/2.
 
-The CI run took 105 minutes of wall time and 347 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each modulator_dc run at the typical and fast corners took 94 to 98 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at, and the slow-corner run stopped after 10 minutes. On a 2-core machine the same 347 CPU minutes would take about 175 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The typical runs ended within a minute of the bench's time-out of 100 minutes in that run, so the time-out is now 110 minutes, which still ends the whole CI inside its 120. These targets stand open in signoff/pending.
+The CI run took 86 minutes of wall time and 312 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each modulator_dc run at the typical and fast corners took 79 to 81 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at, and the slow-corner run stopped after 35 minutes. On a 2-core machine the same 312 CPU minutes would take about 156 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The modulator bench's time-out is 110 minutes, which still ends the whole CI inside its 120. These targets stand open in signoff/pending.
 
 ## Use
 

@@ -268,9 +268,9 @@ Once every comparator run finished at the crossings, two misses showed. At ss MO
 Newton failures at every step
 -----------------------------
 
-Fast sample 8 of comparator_offset stopped 72.8 ns into its run, where a delay ramp of the clock generator crosses its receiver, at the same time point with the gear and trapezoidal methods, maxord 2, itl4 100 and xmu 0.49. ngspice cut the step down to 1.25e-21 s and the Newton iteration failed at every step. At such a step every capacitance holds its node, so an iteration that still fails points at a node whose row of the Jacobian is not held by a capacitance. The node that ngspice names (clk here, vrefp or vrefn in other runs) is only the first one that it tests. With 1 aF from every node to ground (``.option cshunt=1e-18``) the same run went through. All 30 seeded comparator_offset runs then finished at each of the three corners, quantizer_levels read every level right at each corner, and the slow-corner modulator_dc run went past the 12.6 us where it had stopped. The whole slow run in CI then stopped at 53.3 us, 130 ns after a rising clock edge, with "timestep too small, cause unrecorded", which is a time step cut by the truncation error and not a failed iteration, so mean_code stays void at that corner. At the slow corner LR, LM and LT fall and LC rises 125 to 140 ns after the clock edge (comparator_offset), so this stop lies at the end of the comparators' reset, as do the typical-corner stops of the looser settings in the next entry. 1 aF is under a hundredth of the gate capacitance of the smallest transistor in the design, and it adds no DC path, unlike the rshunt that the comparator rework removed. The option is set for every bench of signoff/nitdsm.toml.
+Fast sample 8 of comparator_offset stopped 72.8 ns into its run, where a delay ramp of the clock generator crosses its receiver, at the same time point with the gear and trapezoidal methods, maxord 2, itl4 100 and xmu 0.49. ngspice cut the step down to 1.25e-21 s and the Newton iteration failed at every step. At such a step every capacitance holds its node, so an iteration that still fails points at a node whose row of the Jacobian is not held by a capacitance. The node that ngspice names (clk here, vrefp or vrefn in other runs) is only the first one that it tests. With 1 aF from every node to ground (``.option cshunt=1e-18``) the same run went through. All 30 seeded comparator_offset runs then finished at each of the three corners and quantizer_levels read every level right at each corner (``signoff sim signoff/nitdsm.toml BENCH --corner C``, schematic netlists, and again in CI). A slow-corner modulator_dc deck cut at 16 us, on the extracted integrator1 and every other block's schematic, went past the 12.6 us where the whole run had stopped. The whole slow run in CI then stopped at 53.3 us, 130 ns after a rising clock edge, with "timestep too small, cause unrecorded", which is a time step cut by the truncation error and not a failed iteration, so mean_code stays void at that corner. At the slow corner LR, LM and LT fall and LC rises 125 to 140 ns after the clock edge (comparator_offset), so this stop lies at the end of the comparators' reset, as do the typical-corner stops of the looser settings in the next entry. 1 aF is under a hundredth of the gate capacitance of the smallest transistor in the design, and it adds no DC path, unlike the rshunt that the comparator rework removed. The option is set for every bench of signoff/nitdsm.toml.
 
 Looser tolerances with the node capacitance
 -------------------------------------------
 
-With cshunt set, 20-clock runs of modulator_dc (cut at 18.5 us, typical corner) tried looser settings once each. trtol 7 stopped with "timestep too small, cause unrecorded" at 13.2 us, reltol 1e-3 at 8.0 us, and both together at 3.4 us, and both together at the slow corner at 2.8 us. The stops at the typical corner lie 85 to 88 ns after a rising clock edge, where LR, LM and LT fall and LC rises (84 to 93 ns in comparator_offset), and the one at the slow corner 91 ns after, near the fall of Ld. With a cshunt of 0.1 fF, reltol 1e-3 stopped at 7.3 us and trtol 7 at 6.0 us. quantizer_levels with reltol 1e-3 read one wrong level at the typical corner and two at the fast corner, and stopped at the slow corner 2.3 ns after a clock edge, so that tolerance is too coarse for the comparators whatever the logic does. The modulator deck keeps reltol 1e-4 and XSPICE's trtol of 1, and a run stays at about 80 CPU minutes (signoff/pending, modulator_cpu).
+With cshunt set, 20-clock runs of the modulator_dc deck (cut at 18.5 us, typical corner, on the extracted integrator1 and every other block's schematic, run by hand with ngspice) tried looser settings once each. trtol 7 stopped with "timestep too small, cause unrecorded" at 13.2 us, reltol 1e-3 at 8.0 us, and both together at 3.4 us, and both together at the slow corner at 2.8 us. The stops at the typical corner lie 85 to 88 ns after a rising clock edge, where LR, LM and LT fall and LC rises (84 to 93 ns in comparator_offset), and the one at the slow corner 91 ns after, near the fall of Ld. With a cshunt of 0.1 fF, reltol 1e-3 stopped at 7.3 us and trtol 7 at 6.0 us. quantizer_levels with reltol 1e-3 and cshunt (``signoff sim``, schematic netlists) read one wrong level at the typical corner and two at the fast corner, and stopped at the slow corner 2.3 ns after a clock edge, so that tolerance is too coarse for the comparators whatever the logic does. The modulator deck keeps reltol 1e-4 and XSPICE's trtol of 1, and a run stays at about 80 CPU minutes (signoff/pending, modulator_cpu).

@@ -20,7 +20,7 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit 00695c5 with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The commit after it changes documents and the wording of one reason in signoff/pending, and the figures were not made again after it. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit 00695c5 with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The two commits after it change documents and the wording of reasons in signoff/pending, and the figures were not made again after them. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist |
 |---|---|---|---|---|---|---|

@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic logic-bench logic-reset layout layout-png loop test signoff modulator check crossings clean
 
 all: netlists logic layout
 
@@ -57,6 +57,24 @@ build/logic/nitdsm_cosim.so: rtl/nitdsm_logic.sv rtl/nitdsm_cosim.sv
 	cd $(@D) && ngspice vlnggen -- --top-module nitdsm_cosim $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	@test -f $(@D)/.so || { echo "vlnggen built no library, see $(@D)/vlnggen.log"; exit 1; }
 	mv $(@D)/.so $@
+
+# self-checking bench with a short test-mode window beside the product's
+logic-bench: build/logic_bench/logic_bench
+	@$< +verilator+quiet
+
+build/logic_bench/logic_bench: benches/logic_bench.sv rtl/nitdsm_logic.sv
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@verilator --binary --timing --threads 1 -j 1 -Wall \
+	  --top-module logic_bench --Mdir $(@D) -o logic_bench $^ > $(@D)/verilator.log 2>&1 \
+	  || { cat $(@D)/verilator.log; exit 1; }
+
+# reset test in Icarus, where every register starts unknown
+logic-reset: build/logic_reset/logic_reset.vvp
+	@vvp -n $<
+
+build/logic_reset/logic_reset.vvp: benches/logic_reset.sv rtl/nitdsm_logic.sv
+	@mkdir -p $(@D)
+	@iverilog -g2012 -Wall -Wno-timescale -s logic_reset -o $@ $^
 
 layout: build/layout/integrator1.gds
 

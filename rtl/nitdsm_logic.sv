@@ -12,10 +12,12 @@ module nitdsm_logic #(
 
   logic [2:0]             count;
   logic [2:0]             pointer;
+  logic [2:0]             start;
+  logic [3:0]             advanced;
   logic [2:0]             pointer_next;
   logic [ELEMENTS-1:0]    selection;
   logic [WINDOW_LOG2-1:0] window;
-  logic                   test_mode_seen;
+  logic                   testing;
 
   // ones count, so a bubble in the thermometer code costs one level at most
   always_comb begin
@@ -24,44 +26,52 @@ module nitdsm_logic #(
       count = count + 3'(therm[i]);
   end
 
-  // count elements from the pointer, wrapping at the last element
+  // The clock that first sees test_mode high already starts at element 0, so the first
+  // window is as long as the others.
+  assign start = (test_mode && !testing) ? '0 : pointer;
+
+  // Count elements from the start, wrapping at the last element. The arithmetic stays in
+  // four-state vectors: a cast to int would turn an unknown pointer into 0 in simulation.
   always_comb begin
     selection = '0;
     for (int i = 0; i < ELEMENTS; i++) begin
-      int unsigned offset;
-      offset = (i >= int'(pointer)) ? i - int'(pointer) : i + ELEMENTS - int'(pointer);
-      selection[i] = offset < int'(count);
+      logic [3:0] offset;
+      offset = (3'(i) >= start) ? 4'(i) - 4'(start) : 4'(i + ELEMENTS) - 4'(start);
+      selection[i] = offset < 4'(count);
     end
   end
 
+  // rotation, or one element a window in test mode
   always_comb begin
-    pointer_next = pointer;
+    advanced = 4'(start) + 4'(count);
     if (!test_mode)
-      pointer_next = 3'((int'(pointer) + int'(count)) % ELEMENTS);
-    else if (!test_mode_seen)
-      pointer_next = '0;
+      pointer_next = (advanced >= 4'(ELEMENTS)) ? 3'(advanced - 4'(ELEMENTS)) : 3'(advanced);
     else if (&window)
-      pointer_next = (int'(pointer) == ELEMENTS - 1) ? '0 : pointer + 3'd1;
+      pointer_next = (start == 3'(ELEMENTS - 1)) ? '0 : start + 3'd1;
+    else
+      pointer_next = start;
   end
 
   // Registered on the falling edge: the comparators resolve in the first half clock,
   // and the DAC update half a clock after the sample is the loop's designed delay.
+  // window counts the test-mode clocks already spent in the present window, and is
+  // cleared outside test mode, so it is zero on the clock that starts a test.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pointer        <= '0;
-      window         <= '0;
-      test_mode_seen <= 1'b0;
+      pointer <= '0;
+      window  <= '0;
+      testing <= 1'b0;
+      code    <= '0;
     end else begin
-      pointer        <= pointer_next;
-      test_mode_seen <= test_mode;
-      window         <= (test_mode && test_mode_seen) ? window + 1'b1 : '0;
+      pointer <= pointer_next;
+      window  <= test_mode ? window + 1'b1 : '0;
+      testing <= test_mode;
+      code    <= count;
     end
   end
 
   // the DAC keeps following the quantizer in reset, so the loop never opens
-  always_ff @(negedge clk) begin
-    code <= count;
-    sel  <= selection;
-  end
+  always_ff @(negedge clk)
+    sel <= selection;
 
 endmodule

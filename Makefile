@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic logic-flow layout layout-png loop test signoff modulator check crossings clean
 
 all: netlists logic layout
 
@@ -57,6 +57,9 @@ build/logic/nitdsm_cosim.so: rtl/nitdsm_logic.sv rtl/nitdsm_cosim.sv
 	cd $(@D) && ngspice vlnggen -- --top-module nitdsm_cosim $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	@test -f $(@D)/.so || { echo "vlnggen built no library, see $(@D)/vlnggen.log"; exit 1; }
 	mv $(@D)/.so $@
+
+logic-flow:
+	flow/logic_flow.sh
 
 layout: build/layout/integrator1.gds
 

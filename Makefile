@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic logic-bench logic-reset layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic logic-bench logic-reset logic-flow layout layout-png loop test signoff modulator check crossings clean
 
 all: netlists logic layout
 
@@ -75,6 +75,9 @@ logic-reset: build/logic_reset/logic_reset.vvp
 build/logic_reset/logic_reset.vvp: benches/logic_reset.sv rtl/nitdsm_logic.sv
 	@mkdir -p $(@D)
 	@iverilog -g2012 -Wall -Wno-timescale -s logic_reset -o $@ $^
+
+logic-flow:
+	flow/logic_flow.sh
 
 layout: build/layout/integrator1.gds
 

@@ -7,9 +7,9 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic model layout layout-png loop test signoff modulator check crossings clean
 
-all: netlists logic layout
+all: netlists logic model layout
 
 loop:
 	$(PYTHON) -m nitdsm.loopfilter
@@ -57,6 +57,18 @@ build/logic/nitdsm_cosim.so: rtl/nitdsm_logic.sv rtl/nitdsm_cosim.sv
 	cd $(@D) && ngspice vlnggen -- --top-module nitdsm_cosim $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	@test -f $(@D)/.so || { echo "vlnggen built no library, see $(@D)/vlnggen.log"; exit 1; }
 	mv $(@D)/.so $@
+
+MODEL_SOURCES := model/nitdsm_values.sv model/nitdsm_loop.sv
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps --threads 1 -j 1
+
+model: build/model/nitdsm_model build/model/nitdsm_pulse
+
+build/model/nitdsm_model: $(MODEL_SOURCES) rtl/nitdsm_logic.sv model/nitdsm_model.sv
+build/model/nitdsm_pulse: $(MODEL_SOURCES) model/nitdsm_pulse.sv
+
+build/model/%:
+	@mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module $* -Mdir $(@D)/obj_$* -o $(CURDIR)/$@ $^ > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 
 layout: build/layout/integrator1.gds
 

@@ -3,15 +3,15 @@ module nitdsm_loop #(
   parameter int ELEMENTS = 7,
   parameter int COMPARATORS = 7
 ) (
-  input  logic                clk,
-  input  logic [ELEMENTS-1:0] sel,
-  input  real                 dc,
-  input  real                 amplitude,
-  input  real                 frequency,
-  input  int                  substeps,
-  input  longint unsigned     seed,
-  output logic [COMPARATORS-1:0]   therm,
-  output real                 y_sample
+  input  logic                   clk,
+  input  logic [ELEMENTS-1:0]    sel,
+  input  real                    dc,
+  input  real                    amplitude,
+  input  real                    frequency,
+  input  int                     substeps,
+  input  longint unsigned        seed,
+  output logic [COMPARATORS-1:0] therm,
+  output real                    y_sample
 );
 
   timeunit 1ns;

@@ -7,9 +7,9 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic logic-bench logic-reset logic-flow layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic model logic-bench logic-reset logic-flow layout layout-png loop test signoff modulator check crossings clean
 
-all: netlists logic layout
+all: netlists logic model layout
 
 loop:
 	$(PYTHON) -m nitdsm.loopfilter
@@ -78,6 +78,18 @@ build/logic_reset/logic_reset.vvp: benches/logic_reset.sv rtl/nitdsm_logic.sv
 
 logic-flow:
 	flow/logic_flow.sh
+
+MODEL_SOURCES := model/nitdsm_values.sv model/nitdsm_loop.sv
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps --threads 1 -j 1
+
+model: build/model/nitdsm_model build/model/nitdsm_pulse
+
+build/model/nitdsm_model: $(MODEL_SOURCES) rtl/nitdsm_logic.sv model/nitdsm_model.sv
+build/model/nitdsm_pulse: $(MODEL_SOURCES) model/nitdsm_pulse.sv
+
+build/model/%:
+	@mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module $* -Mdir $(@D)/obj_$* -o $(CURDIR)/$@ $^ > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 
 layout: build/layout/integrator1.gds
 

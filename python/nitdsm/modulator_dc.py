@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nitdsm import loopfilter, measure
+from nitdsm import blocks, loopfilter, measure, model_run
+from nitdsm.smallsignal import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["loop_values", "integrator2", "summer", "quantizer", "dac", "modulator"]
@@ -111,6 +112,16 @@ def report_effort(log, time, release):
           + " ".join(f"{start * 1e9:.0f}:{count:.0f}" for start, count in zip(bins, counts)))
 
 
+def model_reference(header, netlist, folder, corner, vin_fs, seed):
+    # ngspice's transient is noiseless, so the model runs without its noise source here
+    values = blocks.corner_parameters(header, netlist, folder / "blocks", corner)
+    parameters = model_run.write_parameters(folder / "parameters.txt", values | {"noise_density": 0.0})
+    run = model_run.run(parameters, LAST_CLOCK, dc=vin_fs, seed=seed, folder=folder)
+    first, last = measure.WINDOW
+    window = run.codes[first - 1:last]
+    return float(np.mean(window)), float(np.std(window))
+
+
 def main():
     folder = Path(required("SIGNOFF_DIR"))
     vdd = float(required("SIGNOFF_VDD"))
@@ -120,12 +131,24 @@ def main():
 
     path = folder / "modulator_dc.sp"
     path.write_text(deck(required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), vdd, vin_fs))
+    # the block runs and the model go beside the transistor run, which is the long one
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log_path = folder / "modulator_dc.log"
+    with log_path.open("w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+    try:
+        model_mean, model_spread = model_reference(
+            required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), folder / "model", required("SIGNOFF_CORNER"),
+            vin_fs, int(os.environ.get("SIGNOFF_SEED") or 1))
+    except (MeasurementError, model_run.ModelError, ValueError) as error:
+        process.kill()
+        process.wait()
+        raise SystemExit(f"modulator_dc: the model at this corner: {error}") from None
+    reference_done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process.wait()
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "modulator_dc.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
+    log = log_path.read_text()
+    if process.returncode or ERRORS.search(log):
         raise SystemExit(f"modulator_dc: ngspice failed, see {folder / 'modulator_dc.log'}")
 
     waves = read_waves(folder / "waves.txt")
@@ -138,24 +161,21 @@ def main():
     supply = measure.supply_current(time, {"vdd": waves["i(vsupply)"], "vrefp": waves["i(vrefp_source)"], "vrefn": waves["i(vrefn_source)"]},
                                     after[measure.WINDOW[0] - 1], after[measure.WINDOW[1]])
     inp, inm = measure.applied_input(vin_fs)
-    try:
-        loops = loopfilter.run_loop_benches(required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), folder / "loops")
-        expected = loopfilter.code_spread(loopfilter.corner_codes(vin_fs, LAST_CLOCK, loops, required("SIGNOFF_CORNER")))
-    except (loopfilter.MeasurementError, ValueError) as error:
-        raise SystemExit(f"modulator_dc: the behavioural reference at this corner: {error}") from None
-
     print(f"vin_fs = {vin_fs}")
     print(f"applied_input_v = {inp - inm:.6f}")
     print(f"mean_code = {mean:.6f}")
     print(f"ideal_code = {measure.ideal_code(vin_fs):.6f}")
     print(f"code_error_pct = {measure.code_error_pct(mean, vin_fs):.4f}")
     print(f"code_spread = {spread:.4f}")
-    print(f"behavioural_spread = {expected:.4f}")
+    print(f"model_mean_code = {model_mean:.6f}")
+    print(f"model_error_pct = {measure.code_error_pct(model_mean, vin_fs) - measure.code_error_pct(mean, vin_fs):.4f}")
+    print(f"model_spread = {model_spread:.4f}")
     print(f"supply_ua = {supply * 1e6:.3f}")
-    print(f"cpu_s = {finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+    print(f"cpu_s = {finished.ru_utime + finished.ru_stime - reference_done.ru_utime - reference_done.ru_stime:.1f}")
+    print(f"model_cpu_s = {reference_done.ru_utime + reference_done.ru_stime - started.ru_utime - started.ru_stime:.1f}")
     report_effort(log, time, release)
-    if abs(spread - expected) > SPREAD_BOUND:
-        raise SystemExit(f"modulator_dc: code spread {spread:.3f} differs from the behavioural loop's {expected:.3f} "
+    if abs(spread - model_spread) > SPREAD_BOUND:
+        raise SystemExit(f"modulator_dc: code spread {spread:.3f} differs from the model's {model_spread:.3f} "
                          f"by more than {SPREAD_BOUND}, so the loop is not the designed one")
 
 

@@ -1,0 +1,64 @@
+import os
+import sys
+from pathlib import Path
+
+from nitdsm import blocks, model_run, spectrum
+from nitdsm.smallsignal import MeasurementError
+
+RECORD = 2**14
+CYCLES = 21
+LEVELS_DBFS = (-12.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0)
+DR_LEVEL_DBFS = -60.0
+SQNR_LEVEL_DBFS = -2.0
+
+
+def required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model: {name} is not set")
+    return value
+
+
+def tone(parameters, level_db, seed, folder):
+    run = model_run.run(parameters, RECORD, amplitude=10 ** (level_db / 20), cycles=CYCLES, seed=seed, folder=folder)
+    return spectrum.code_sndr(run.codes, CYCLES).sndr_db, run.cpu_seconds
+
+
+def main():
+    folder = Path(required("SIGNOFF_DIR"))
+    corner = required("SIGNOFF_CORNER")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    try:
+        values = blocks.corner_parameters(required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), folder / "blocks",
+                                          corner)
+    except (MeasurementError, ValueError) as error:
+        raise SystemExit(f"model: block runs at {corner}: {error}") from None
+    parameters = model_run.write_parameters(folder / "parameters.txt", values)
+    noiseless = model_run.write_parameters(folder / "parameters_noiseless.txt", values | {"noise_density": 0.0})
+
+    cpu = 0.0
+    sndr = {}
+    try:
+        for level in LEVELS_DBFS + (DR_LEVEL_DBFS,):
+            sndr[level], seconds = tone(parameters, level, seed, folder / f"tone{level:+.0f}")
+            cpu += seconds
+        sqnr, seconds = tone(noiseless, SQNR_LEVEL_DBFS, seed, folder / "noiseless")
+        cpu += seconds
+    except (model_run.ModelError, ValueError) as error:
+        raise SystemExit(f"model: {error}") from None
+
+    for name, value in values.items():
+        print(f"parameter {name} {value:.6g}")
+    for level in LEVELS_DBFS:
+        print(f"sndr at {level:+.0f} dBFS: {sndr[level]:.2f} dB")
+    peak = max(LEVELS_DBFS, key=lambda level: sndr[level])
+    print(f"sndr_peak_db = {sndr[peak]:.3f}")
+    print(f"peak_level_dbfs = {peak:.1f}")
+    # dynamic range: the SNDR of a small tone, less its level
+    print(f"dr_db = {sndr[DR_LEVEL_DBFS] - DR_LEVEL_DBFS:.3f}")
+    print(f"sqnr_m2dbfs_db = {sqnr:.3f}")
+    print(f"model_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

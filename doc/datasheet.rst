@@ -26,13 +26,13 @@ Pins
      - 3.072 MHz, 50% duty. The input is sampled on the rising edge.
    * - rst_n
      - digital input
-     - active low. It resets the DWA pointer and the test-mode window.
+     - active low, held low for at least two clocks with clk running. It resets the DWA pointer, the test-mode window and code.
    * - test_mode
      - digital input
      - freezes the DWA rotation for the unit-weight test
    * - code[2:0]
      - digital output
-     - the number of comparators above their threshold, registered on the falling edge of clk
+     - the number of comparators above their threshold, registered on the falling edge of clk. It reads 0 from the fall of rst_n until the first falling edge of clk after rst_n rises.
 
 Operation
 ---------
@@ -43,10 +43,29 @@ The DAC elements are rotated by data-weighted averaging. Each clock selects as m
 
 The code and the DAC selection are registered on the falling edge of clk. The loop is designed for that half clock of excess delay, which the feed-in capacitor Cx compensates.
 
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time from the rising edge of clk
+   * - input sampled, comparators decide
+     - 0
+   * - therm valid at the logic
+     - 90 ns at the latest
+   * - code and DAC selection registered
+     - 162.8 ns (falling edge)
+   * - sel settled at the DAC switches
+     - 165.8 ns at the latest
+
+The logic is timed at these figures by the OpenROAD flow (flow/nitdsm_logic.sdc). rst_n and test_mode may change within 50 ns of a rising edge.
+
 Test mode
 ---------
 
-A rising test_mode restarts the pointer at element 0, and the pointer then advances by one element every 2^17 clocks (42.7 ms). Within a window with the pointer at p, code c uses elements p to p + c - 1 (mod 7).
+The first falling edge of clk that samples test_mode high selects from element 0, and the pointer advances by one element every 2^17 clocks (42.7 ms) from then on. Within a window with the pointer at p, code c uses elements p to p + c - 1 (mod 7). When test_mode falls, the rotation resumes from the element at which the pointer stands. A reset in test mode restarts the test at element 0 on the first clock after rst_n rises.
 
 The unit weights are measured as follows.
 

@@ -69,7 +69,7 @@ Findings
      - minor
      - At RC +21% the SQNR at -2 dBFS falls to about 86 dB, leaving 4.4 dB of margin.
      - The noise budget carries quantization noise at both RC corners.
-     - The model's SQNR print at the slow corner is open (signoff/pending).
+     - The model bench prints sqnr_m2dbfs_db at every corner, and the project's row model_sqnr judges it against the 86 dB of the budget. At the slow corner the model gives 83.8 dB, so the row stands open (signoff/pending).
    * - DR12
      - minor
      - The first CI time table added to 34 minutes.
@@ -94,7 +94,7 @@ Findings
      - serious against the test mode
      - 1,024-clock windows cannot resolve 0.03% unit mismatch.
      - Windows of 2^17 clocks, a parameter of the logic, and a histogram of the code in each window.
-     - The test-mode model run and the logic bench with a short window are open (signoff/pending).
+     - logic_bench runs a copy of the logic with a window of 2^3 clocks beside one at 2^17, and checks every window boundary against its reference. The test-mode model run is open (signoff/pending).
    * - DR17
      - serious
      - While L is low, X, Y and the latch tails connect only to capacitors and off devices, so 7 of 30 seeded comparator runs at the slow corner failed the operating point and stopped.
@@ -118,8 +118,8 @@ Findings
    * - DR21
      - moderate
      - The code-spread reference of modulator_dc took the typical opamps and RC at every corner.
-     - modulator_dc runs the three loop benches at its own corner and feeds their figures and the corner's RC to the behavioural loop.
-     - modulator_dc at every corner prints behavioural_spread from that corner. The run with Cx open at each corner was not made.
+     - modulator_dc runs the model with the block runs of its own corner, whose opamp figures, resistors and capacitors are that corner's.
+     - modulator_dc at every corner prints model_spread from that corner and fails when the transistors' spread is more than 0.3 codes from it. The run with Cx open at each corner was not made.
    * - DR22
      - moderate
      - summer_loop loaded y with 7 x 150 fF per side, six to ten times the real comparator input.
@@ -139,12 +139,12 @@ Findings
      - serious
      - With Cx open the loop oscillates, and a bounded oscillation still averages to the right mean code, so mean_code and model_agreement pass.
      - modulator_dc also computes the spread (standard deviation) of the code over the same 256 clocks and fails when it differs from the behavioural loop's by more than 0.3 codes.
-     - modulator_dc prints code_spread and behavioural_spread. The same comparison against the real-number model is open with the model (signoff/pending).
+     - modulator_dc prints code_spread and model_spread, the real-number model's spread at the same corner, and fails beyond 0.3 codes.
    * - R2
      - serious
      - The model would take opamp figures from the corner runs but keep the loop's RC values, driver delay and line delay nominal, so the 78 dB row would never see the RC spread.
-     - The model, when built, takes every loop resistor and capacitor, the driver delay and the DAC line delay from block runs at the same corner.
-     - Open with the model (signoff/pending).
+     - The model takes every loop resistor and capacitor, the driver delay and the DAC line delay from block runs at the same corner.
+     - python/nitdsm/blocks.py runs the kit's rppd and cap_cmim at the loop's geometry, a DAC element with its resistor chain (DC and a step), a staircase of y through the quantizer, the three loop benches and int1_noise at the corner, and the model and modulator_dc benches take their parameters from it.
    * - R3
      - serious
      - Scaling x1 or x2 cannot shrink y, whose size is set by the ladder thresholds.

@@ -274,3 +274,43 @@ Looser tolerances with the node capacitance
 -------------------------------------------
 
 With cshunt set, 20-clock runs of the modulator_dc deck (cut at 18.5 us, typical corner, on the extracted integrator1 and every other block's schematic, run by hand with ngspice) tried looser settings once each. trtol 7 stopped with "timestep too small, cause unrecorded" at 13.2 us, reltol 1e-3 at 8.0 us, and both together at 3.4 us, and both together at the slow corner at 2.8 us. The stops at the typical corner lie 85 to 88 ns after a rising clock edge, where LR, LM and LT fall and LC rises (84 to 93 ns in comparator_offset), and the one at the slow corner 91 ns after, near the fall of Ld. With a cshunt of 0.1 fF, reltol 1e-3 stopped at 7.3 us and trtol 7 at 6.0 us. quantizer_levels with reltol 1e-3 and cshunt (``signoff sim``, schematic netlists) read one wrong level at the typical corner and two at the fast corner, and stopped at the slow corner 2.3 ns after a clock edge, so that tolerance is too coarse for the comparators whatever the logic does. The modulator deck keeps reltol 1e-4 and XSPICE's trtol of 1, and a run stays at about 80 CPU minutes (signoff/pending, modulator_cpu).
+
+Test-mode restart a clock late
+------------------------------
+
+The first clock that saw test_mode high still selected from the rotating pointer, and element 0 began a clock later, so after a reset in test mode the first window lasted 2^W + 1 clocks. The first test-mode clock now selects from element 0, and every window lasts 2^W clocks (logic_bench with a window of 2^3 clocks and at the default 2^17).
+
+Unknown pointer hidden in simulation
+------------------------------------
+
+The selection arithmetic cast the pointer to int, which turns an unknown value into 0, so a copy of the logic with the pointer's reset removed still passed the Icarus reset test. The arithmetic now stays in four-state vectors, and the same copy reads 98 unknown output bits (logic_reset).
+
+Output code undefined in reset
+------------------------------
+
+code had no reset and stayed unknown from the fall of rst_n to the first falling clock edge. It now resets asynchronously to 0. sel keeps no reset, because the DAC must follow the quantizer while rst_n is low, and it is defined from the first falling edge after rst_n falls.
+
+Clock-tree dummy load read as an unannotated net
+------------------------------------------------
+
+The first timing of the routed logic failed its parasitic check on the output of a dummy load that the clock-tree builder places and connects to no net. flow/logic_timing.tcl now passes an unannotated output only when it drives no net, and any other unannotated driver still fails the run.
+
+Model opamps without the script's delay term
+--------------------------------------------
+
+The loop-filter script fits each opamp with a delay all-pass, and gives int2 and the summer a lead with no lag, neither of which the model's opamp takes. The model drops the delay and puts a lag at a fifth of the lead's time constant, which keeps each loop bench's phase margin within 3 degrees of the script's at the typical corner and moves H∞ by 1 to 3% (tests/test_model.py).
+
+Model unstable at 32 steps a clock
+----------------------------------
+
+With those lags the fourth-order Runge-Kutta step diverged below 96 steps a clock at the typical corner and below 128 at the fast corner. The model runs at 256 steps a clock, and stops with "not finite" when a state diverges.
+
+Ideal-opamp NTF of the model off the script's
+---------------------------------------------
+
+With opamps of 120 dB and 1 GHz and no virtual-ground capacitance, the model's pulse bench gives H∞ 3.89 against the script's 3.09, while the in-band NTF agrees to 0.0001 dB. At that bandwidth the summer's own loop has 7.8 degrees of margin and rings near 40 MHz, so the sampled y depends on the shape of the DAC line and on the summing node's capacitance, which the model takes as a first-order lag and the script as eight RC segments. With the same lumped network in both, and with the measured opamps at each corner, the two agree within 1.5% in H∞. The test stays in as a listed miss (signoff/pending, model_ideal_ntf).
+
+Quantizer trip points inside the nominal thresholds
+---------------------------------------------------
+
+The first staircase of the model's quantizer run read each comparator within 12 mV of its nominal threshold, (k - 4) x 137.1 mV. At the typical corner comparators 1, 2, 6 and 7 did not trip inside that window, and a wider one found every trip point 4 to 9% inside the nominal one (-384 and +390 mV for the outer pair at the typical corner, -376 and +382 mV at the fast corner, runs of python/nitdsm/blocks.py on the schematic netlists). The staircase now reads eleven levels 6 mV apart around 0.95 of each nominal threshold, and the model takes the trip points that it finds. The loop-filter script still assumes the nominal thresholds, so the quantizer's gain in the loop is a few percent above the one the script fitted.

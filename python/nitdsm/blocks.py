@@ -12,8 +12,9 @@ REFERENCE = 0.6
 VIRTUAL_GROUND = 0.4
 BAND = (20.0, 24e3)
 
-# quantizer staircase: each comparator is read at eleven levels around its nominal trip point,
-# wide enough for the 4% by which the typical trip points fall inside the nominal ones
+# Quantizer staircase: each comparator is read at eleven levels around 0.95 of its nominal trip
+# point, because the runs at the three corners found the trip points 4 to 9% inside the nominal ones.
+TRIP_CENTRE = 0.95
 TRIP_STEP = 6e-3
 TRIP_STEPS = 11
 IDLE_CLOCKS = 2
@@ -145,7 +146,7 @@ def run_dac(header, netlist, folder):
 
 def trip_levels():
     levels = [0.0] * IDLE_CLOCKS
-    for nominal in loopfilter.thresholds():
+    for nominal in TRIP_CENTRE * loopfilter.thresholds():
         levels += [nominal + (j - TRIP_STEPS // 2) * TRIP_STEP for j in range(TRIP_STEPS)]
     return levels
 
@@ -209,7 +210,7 @@ def trip_points(log, levels):
         raise MeasurementError("the quantizer run did not print a bit vector at every level")
     bits = [[value > float(half[1]) for value in rows[m]] for m in range(len(levels))]
     trips = []
-    for k, nominal in enumerate(loopfilter.thresholds()):
+    for k, nominal in enumerate(TRIP_CENTRE * loopfilter.thresholds()):
         order = sorted(range(len(levels)), key=lambda m: levels[m])
         states = [bits[m][k] for m in order]
         first_high = states.index(True) if True in states else None

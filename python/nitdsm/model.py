@@ -24,6 +24,14 @@ def tone(parameters, level_db, seed, folder):
     return spectrum.code_sndr(run.codes, CYCLES).sndr_db, run.cpu_seconds
 
 
+def peak(sndr):
+    # the level with the largest SNDR, and that SNDR
+    if not sndr:
+        raise ValueError("no SNDR to take a peak of")
+    level = max(sndr, key=lambda key: sndr[key])
+    return level, sndr[level]
+
+
 def main():
     folder = Path(required("SIGNOFF_DIR"))
     corner = required("SIGNOFF_CORNER")
@@ -51,9 +59,9 @@ def main():
         print(f"parameter {name} {value:.6g}")
     for level in LEVELS_DBFS:
         print(f"sndr at {level:+.0f} dBFS: {sndr[level]:.2f} dB")
-    peak = max(LEVELS_DBFS, key=lambda level: sndr[level])
-    print(f"sndr_peak_db = {sndr[peak]:.3f}")
-    print(f"peak_level_dbfs = {peak:.1f}")
+    level, best = peak({level: sndr[level] for level in LEVELS_DBFS})
+    print(f"sndr_peak_db = {best:.3f}")
+    print(f"peak_level_dbfs = {level:.1f}")
     # dynamic range: the SNDR of a small tone, less its level
     print(f"dr_db = {sndr[DR_LEVEL_DBFS] - DR_LEVEL_DBFS:.3f}")
     print(f"sqnr_m2dbfs_db = {sqnr:.3f}")

@@ -114,6 +114,7 @@ def report_effort(log, time, release):
 
 def model_reference(header, netlist, folder, corner, vin_fs, seed):
     # ngspice's transient is noiseless, so the model runs without its noise source here
+    folder.mkdir(parents=True, exist_ok=True)
     values = blocks.corner_parameters(header, netlist, folder / "blocks", corner)
     parameters = model_run.write_parameters(folder / "parameters.txt", values | {"noise_density": 0.0})
     run = model_run.run(parameters, LAST_CLOCK, dc=vin_fs, seed=seed, folder=folder)
@@ -140,7 +141,7 @@ def main():
         model_mean, model_spread = model_reference(
             required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), folder / "model", required("SIGNOFF_CORNER"),
             vin_fs, int(os.environ.get("SIGNOFF_SEED") or 1))
-    except (MeasurementError, model_run.ModelError, ValueError) as error:
+    except (MeasurementError, model_run.ModelError, ValueError, OSError) as error:
         process.kill()
         process.wait()
         raise SystemExit(f"modulator_dc: the model at this corner: {error}") from None

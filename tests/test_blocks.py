@@ -1,0 +1,68 @@
+import pytest
+
+from nitdsm import blocks, loopfilter
+from nitdsm.smallsignal import MeasurementError
+
+
+def staircase_log(trips, levels, high=1.2, missing=()):
+    lines = []
+    for m, level in enumerate(levels):
+        if m in missing:
+            continue
+        bits = [high if level > trip else 1e-7 for trip in trips]
+        lines.append(f"bits {m} " + " ".join(f"{bit:g}" for bit in bits))
+    lines.append(f"vhalf {high / 2:g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_trip_points_known_answer():
+    levels = blocks.trip_levels()
+    trips = [0.93 * nominal + 1e-3 for nominal in loopfilter.thresholds()]
+    found = blocks.trip_points(staircase_log(trips, levels), levels)
+    for got, wanted in zip(found, trips):
+        assert abs(got - wanted) <= blocks.TRIP_STEP / 2
+
+
+def test_trip_points_keep_comparator_order():
+    # a comparator that trips where its neighbour should is not read as that neighbour
+    levels = blocks.trip_levels()
+    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    trips[0], trips[1] = trips[1], trips[0]
+    with pytest.raises(MeasurementError):
+        blocks.trip_points(staircase_log(trips, levels), levels)
+
+
+def test_trip_outside_window_fails():
+    levels = blocks.trip_levels()
+    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    trips[6] = 0.30
+    with pytest.raises(MeasurementError):
+        blocks.trip_points(staircase_log(trips, levels), levels)
+
+
+def test_trip_points_missing_or_garbled_fail():
+    levels = blocks.trip_levels()
+    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    with pytest.raises(MeasurementError):
+        blocks.trip_points(staircase_log(trips, levels, missing={5}), levels)
+    with pytest.raises(MeasurementError):
+        blocks.trip_points(staircase_log(trips, levels).replace("vhalf", "half"), levels)
+    with pytest.raises(MeasurementError):
+        blocks.trip_points("", levels)
+
+
+def test_figures_read_and_refuse():
+    log = "rin = 5.0e4\nc1 = 2.6e-12\nnoise = nan\n"
+    assert blocks.figures(log, ("rin", "c1")) == {"rin": 5.0e4, "c1": 2.6e-12}
+    with pytest.raises(MeasurementError):
+        blocks.figures(log, ("rin", "ru"))
+    with pytest.raises(MeasurementError):
+        blocks.figures(log, ("noise",))
+
+
+def test_peak_in_both_orders():
+    from nitdsm.model import peak
+    assert peak({-6.0: 80.0, -1.0: 87.0}) == (-1.0, 87.0)
+    assert peak({-1.0: 87.0, -6.0: 80.0}) == (-1.0, 87.0)
+    with pytest.raises(ValueError):
+        peak({})

@@ -47,8 +47,27 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, run stopped at 53.3 us (open) | -0.06 | integrator1 extracted |
 | function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 | | | integrator1 extracted |
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
-| sndr_peak | model | ≥ 78 dB | not built | not built | not built | model |
-| model_agreement | modulator_dc | ±0.5 %FS | not built | not built | not built | model |
+| model_agreement | modulator_dc | ±0.5 %FS | in the next CI run | void, the transistor run stops (open) | in the next CI run | model against integrator1 extracted |
+
+The model's rows come from `signoff sim signoff/nitdsm.toml model --corner C`, run on the commit that added the model bench. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
+
+| Row | Bench | Limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 83.3 at -1 dBFS | 87.0 at -1 dBFS |
+| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 87.4 | 83.8 (open) | 91.3 |
+| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 83.3 | 87.0 |
+| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.9 |
+
+At the typical corner the model's mean code at +FS/2 is 5.2539 against the transistors' 5.2500 from the CI run above, and its code spread 0.435 against 0.433 (the model run without its noise source, as modulator_dc runs it, with the same block runs). The logic rows hold their own corners and run once.
+
+| Row | Bench | Limit | Result | Source |
+|---|---|---|---|---|
+| logic_bench | logic_bench | 0 failures | 0 | RTL in Verilator, `signoff sim signoff/nitdsm.toml logic_bench` |
+| logic_bench_checked | logic_bench | ≥ 1000 checks | 4,435,398 | the same run |
+| logic_reset | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, `signoff sim signoff/nitdsm.toml logic_reset` |
+| logic_setup | logic_flow | ≥ 0 ns | 2.155 | routed logic, slow and fast Liberty with a 5% derate, `make logic-flow` |
+| logic_hold | logic_flow | ≥ 0 ns | 0.189 | the same run |
+| logic_route | logic_flow | 0 violations | 0 | the same run |
 
 Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). Without that capacitance ngspice's Newton iteration could fail at every time step where a delay ramp of the clock generator crosses its receiver, and the runs stopped with "timestep too small". With it, all 90 seeded comparator_offset runs finish, and quantizer_levels reads every level right at the three corners. The comparator benches also take a largest time step of 1 ns. The slow-corner modulator run now goes to 53.3 us, where it stops in the comparators' reset on the truncation error, so mean_code is void at that corner. The causes and the settings tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
 
@@ -58,7 +77,7 @@ The CI run took 86 minutes of wall time and 312 CPU minutes on 8 cores, against 
 
 ## Use
 
-The project needs the machine's EDA image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+The project needs the machine's EDA image: ngspice 45 with d_cosim, xschem, Verilator 5, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD with Yosys and the OpenROAD flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 
 Set-up, and the main job (the whole modulator on transistors at the typical corner, DC input at +FS/2):
 
@@ -82,6 +101,10 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make modulator` | modulator_dc at the typical corner |
 | `make check` | tests, sign-off and the open items |
 | `make crossings` | each block's shortest bench at the corners where the ranges cross (benches/crossings.toml), outside CI |
+| `make model` | builds the real-number model and its pulse bench with Verilator into build/model |
+| `make logic-bench` | the self-checking logic bench in Verilator (about 10 CPU seconds) |
+| `make logic-reset` | the reset test of the logic in Icarus Verilog (under 1 CPU second) |
+| `make logic-flow` | the logic through the stock OpenROAD flow of ihp-sg13g2 (flow/logic_flow.sh) into build/logic_flow, with its slacks and router violations (about 85 CPU seconds) |
 
 ## Layout of the sources
 
@@ -91,8 +114,10 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | spice/ | the levels above: integrator1, integrator2, summer, quantizer, dac, modulator, and the generated loop_values.spice |
 | layout/ | the Magic script that draws integrator1, the marker-layer step and the picture script |
 | rtl/ | the logic and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the loop, its bench top and its pulse bench |
+| flow/ | the OpenROAD configuration, constraints and flow script of the logic |
 | python/nitdsm/ | the loop-filter script and the measurement code |
-| benches/ | ngspice decks of the block benches, and the crossing corners |
+| benches/ | ngspice decks of the block benches, the logic bench and reset test, and the crossing corners |
 | signoff/ | the sign-off configurations (nitdsm, and integrator1 for the drawn block), their locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, the design failures and the corner crossings |

@@ -66,3 +66,10 @@ def test_peak_in_both_orders():
     assert peak({-1.0: 87.0, -6.0: 80.0}) == (-1.0, 87.0)
     with pytest.raises(ValueError):
         peak({})
+
+
+def test_row_judgements_pass_and_others_fail():
+    log = "cx_residual_pct = 1.2\nError: the Cx step is not settled at the next sample\n"
+    assert not blocks.ERRORS.search(blocks.ROW_JUDGEMENTS.sub("", log))
+    for line in ("Error: integrator1 output off balance\n", "Error: no such vector v(x)\n", "doAnalyses: TRAN:  Timestep too small\n"):
+        assert blocks.ERRORS.search(blocks.ROW_JUDGEMENTS.sub("", log + line))

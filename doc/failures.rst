@@ -314,3 +314,8 @@ Quantizer trip points inside the nominal thresholds
 ---------------------------------------------------
 
 The first staircase of the model's quantizer run read each comparator within 12 mV of its nominal threshold, (k - 4) x 137.1 mV. At the typical corner comparators 1, 2, 6 and 7 did not trip inside that window, and a wider one found every trip point 4 to 9% inside the nominal one (-384 and +390 mV for the outer pair at the typical corner, -376 and +382 mV at the fast corner, runs of python/nitdsm/blocks.py on the schematic netlists). The staircase now reads eleven levels 6 mV apart around 0.95 of each nominal threshold, and the model takes the trip points that it finds. The loop-filter script still assumes the nominal thresholds, so the quantizer's gain in the loop is a few percent above the one the script fitted.
+
+Opamp fit against the nominal passives
+--------------------------------------
+
+The first block runs fitted each opamp to its loop bench against the nominal values of the generated include, scaled by the corner's RC. A Cx typed into the geometry (cx_w) then reached the bench but not the fit, which found a feedback factor above what its passives give and stopped, so the model gave no SNDR at all. The fit now takes the resistors and capacitors that the device runs measure at the corner. With the Cx of the planted fault the model then reads 72.3 dB of peak SNDR at the fast corner, and the design reads 87.2, 84.3 and 87.1 dB (``signoff sim signoff/nitdsm.toml model``).

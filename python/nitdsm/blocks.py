@@ -265,13 +265,15 @@ def end_capacitance(name, total):
 
 def corner_parameters(header, netlist, folder, corner):
     folder = Path(folder)
-    design = loopfilter.read_include()
     devices = run_devices(header, netlist, folder / "devices")
     dac = run_dac(header, netlist, folder / "dac")
     trips = run_quantizer(header, netlist, folder / "quantizer")
     density = run_noise(header, netlist, folder / "noise")
     loops = run_loop_benches(header, netlist, folder / "loops")
-    opamps = loopfilter.corner_opamps(loops, loopfilter.corner_rc(corner), design)
+    # The opamps are fitted against the passives as the kit gives them at this corner, so the
+    # fit takes no RC scale of its own.
+    measured = loopfilter.Design(**{name: devices[name] for name in loopfilter.Design.__dataclass_fields__})
+    opamps = loopfilter.corner_opamps(loops, 1.0, measured)
     wires = loopfilter.wire_loads()
 
     parameters = {

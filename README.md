@@ -49,14 +49,14 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
 | model_agreement | modulator_dc | ±0.5 %FS | in the next CI run | void, the transistor run stops (open) | in the next CI run | model against integrator1 extracted |
 
-The model's rows come from `signoff sim signoff/nitdsm.toml model --corner C`, run on the commit that added the model bench. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
+The model's rows come from `signoff sim signoff/nitdsm.toml model --corner typical,slow,fast` on commit 899a532 with the opamp fit of the next commit, which fits each loop bench against the passives of the device runs. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
 
 | Row | Bench | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 83.3 at -1 dBFS | 87.0 at -1 dBFS |
+| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 84.3 at -1 dBFS | 87.1 at -1 dBFS |
 | model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 87.4 | 83.8 (open) | 91.3 |
-| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 83.3 | 87.0 |
-| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.9 |
+| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 84.3 | 87.1 |
+| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.6 |
 
 At the typical corner the model's mean code at +FS/2 is 5.2539 against the transistors' 5.2500 from the CI run above, and its code spread 0.435 against 0.433 (the model run without its noise source, as modulator_dc runs it, with the same block runs). The logic rows hold their own corners and run once.
 

@@ -49,7 +49,7 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
 | model_agreement | modulator_dc | ±0.5 %FS | in the next CI run | void, the transistor run stops (open) | in the next CI run | model against integrator1 extracted |
 
-The model's rows come from `signoff sim signoff/nitdsm.toml model --corner typical,slow,fast` on commit 899a532 with the opamp fit of the next commit, which fits each loop bench against the passives of the device runs. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
+The model's rows come from `signoff sim signoff/nitdsm.toml model --corner typical,slow,fast` with the sources of commit a025d4f. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
 
 | Row | Bench | Limit | typical | slow | fast |
 |---|---|---|---|---|---|

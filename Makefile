@@ -3,11 +3,14 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONPATH := $(CURDIR)/python
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic model logic-bench logic-reset logic-flow layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic model model-parameters sweep spectrum test-mode logic-bench logic-reset logic-flow layout layout-png loop test signoff modulator check crossings clean
 
 all: netlists logic model layout
 
@@ -90,6 +93,44 @@ build/model/nitdsm_pulse: $(MODEL_SOURCES) model/nitdsm_pulse.sv
 build/model/%:
 	@mkdir -p $(@D)
 	verilator $(VERILATOR_FLAGS) --top-module $* -Mdir $(@D)/obj_$* -o $(CURDIR)/$@ $^ > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+
+# the model's parameters from the block runs of the model bench at each corner
+MODEL_CORNERS := typical slow fast
+MODEL_RUNS := build/model/runs
+MODEL_PARAMETERS := build/model/parameters
+BLOCK_RUN_MODULES := blocks model model_run loopfilter smallsignal kit spectrum
+BLOCK_RUN_SOURCES := $(NETLISTS) build/logic/nitdsm_cosim.so build/layout/integrator1.gds $(wildcard spice/*.spice) \
+  $(wildcard benches/*.sp) $(BLOCK_RUN_MODULES:%=python/nitdsm/%.py) signoff/nitdsm.toml signoff/nitdsm.limits.toml
+
+model-parameters: $(MODEL_PARAMETERS)/stamp
+	@! ls $(MODEL_PARAMETERS)/*.failed > /dev/null 2>&1 || { cat $(MODEL_PARAMETERS)/*.failed; exit 1; }
+
+# One signoff run gives every corner, one after another. A corner whose block runs fail
+# leaves CORNER.failed with signoff's reason in place of CORNER.txt, so that the results
+# of the other corners can still be made, and they name the corner that has none.
+$(MODEL_PARAMETERS)/stamp: $(BLOCK_RUN_SOURCES) build/model/nitdsm_model build/model/nitdsm_pulse
+	@rm -rf $(MODEL_RUNS) $(@D) && mkdir -p $(@D)
+	-signoff sim signoff/nitdsm.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_RUNS) \
+	  > $(@D)/signoff.log 2>&1
+	@for corner in $(MODEL_CORNERS); do \
+	  if test -f $(MODEL_RUNS)/spec/model/$$corner/parameters.txt; then \
+	    cp $(MODEL_RUNS)/spec/model/$$corner/parameters.txt $(@D)/$$corner.txt; \
+	  else \
+	    grep "^model $$corner:" $(@D)/signoff.log > $(@D)/$$corner.failed \
+	      || echo "model $$corner: no parameters.txt, and signoff printed no line for the corner" > $(@D)/$$corner.failed; \
+	    cat $(@D)/$$corner.failed; \
+	  fi; done
+	@touch $@
+
+# results of the model committed under doc/, outside CI
+sweep: $(MODEL_PARAMETERS)/stamp model
+	$(PYTHON) -m nitdsm.sweep
+
+spectrum: $(MODEL_PARAMETERS)/stamp model
+	$(PYTHON) -m nitdsm.long_spectrum
+
+test-mode: $(MODEL_PARAMETERS)/stamp model
+	$(PYTHON) -m nitdsm.testmode
 
 layout: build/layout/integrator1.gds
 

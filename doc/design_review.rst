@@ -69,7 +69,7 @@ Findings
      - minor
      - At RC +21% the SQNR at -2 dBFS falls to about 86 dB, leaving 4.4 dB of margin.
      - The noise budget carries quantization noise at both RC corners.
-     - The model's SQNR print at the slow corner is open (signoff/pending).
+     - The model bench prints sqnr_m2dbfs_db at every corner, and ``make sweep`` records it in doc/sweep.rst, where the slow corner falls short of the noise budget's share.
    * - DR12
      - minor
      - The first CI time table added to 34 minutes.
@@ -94,7 +94,7 @@ Findings
      - serious against the test mode
      - 1,024-clock windows cannot resolve 0.03% unit mismatch.
      - Windows of 2^17 clocks, a parameter of the logic, and a histogram of the code in each window.
-     - The test-mode model run and the logic bench with a short window are open (signoff/pending).
+     - ``make test-mode`` runs the model in test mode at the default window with seeded unit values of 0.03% spread and recovers every unit within 0.003% (doc/test_mode.rst). The logic bench checks the window boundaries with a short window.
    * - DR17
      - serious
      - While L is low, X, Y and the latch tails connect only to capacitors and off devices, so 7 of 30 seeded comparator runs at the slow corner failed the operating point and stopped.

@@ -234,6 +234,28 @@ def test_the_parameter_writer_refuses_an_incomplete_set(tmp_path, typical):
         model_run.write_parameters(tmp_path / "loop.txt", typical | {"rf": "60k"})
 
 
+def test_the_parameter_reader_gives_back_what_was_written(tmp_path, typical):
+    path = model_run.write_parameters(tmp_path / "loop.txt", typical)
+    found = model_run.read_parameters(path)
+    assert list(found) == list(model_run.NAMES)
+    assert all(found[name] == pytest.approx(typical[name], rel=1e-11) for name in model_run.NAMES)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("cx ", "cy "), "not a new parameter"),
+    (lambda text: text + "c1 1e-12\n", "not a new parameter"),
+    (lambda text: text.replace("rin ", "rin 1 "), "not a new parameter"),
+    (lambda text: text.replace("rf ", "# rf "), "no value for rf"),
+    (lambda text: text.replace("rff2 ", "rff2 32k #"), "not a finite number"),
+    (lambda text: text.replace("noise_density 0", "noise_density nan"), "not a finite number"),
+    (lambda text: "", "no value for period"),
+])
+def test_the_parameter_reader_refuses_a_damaged_file(tmp_path, typical, edit, message):
+    path = damaged(tmp_path, typical, edit)
+    with pytest.raises(ValueError, match=message):
+        model_run.read_parameters(path)
+
+
 def test_a_damaged_code_file_fails(tmp_path):
     path = tmp_path / "codes.txt"
     for text in ("3\n4\n", "3\n8\n5\n", "3\nx\n5\n", "3\n-1\n5\n", "3 0.1\n4\n5\n"):

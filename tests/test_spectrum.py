@@ -84,6 +84,19 @@ def test_a_harmonic_counts_as_distortion():
     assert distorted.sndr_db == pytest.approx(-2.0 + 70.0, abs=0.1)
 
 
+def test_each_harmonic_in_the_band_by_order():
+    # 83 cycles in 2^16 points: orders 2 to 6 fall inside 24 kHz, and the 7th does not
+    points, cycles = 2**16, 83
+    record = (tone(-1.0, cycles, points) + tone(-91.0, 3 * cycles, points, phase=1.1)
+              + tone(-101.0, 2 * cycles, points) + tone(-61.0, 7 * cycles, points))
+    found = spectrum.harmonics(record, cycles)
+    print({order: round(level, 3) for order, level in found.items()})
+    assert sorted(found) == [2, 3, 4, 5, 6]
+    assert found[3] == pytest.approx(-90.0, abs=0.01)
+    assert found[2] == pytest.approx(-100.0, abs=0.01)
+    assert found[4] < -200
+
+
 def test_a_tone_at_the_wrong_bin_is_not_signal():
     record = tone(-2.0, cycles=CYCLES + 10) + 1e-5 * np.random.default_rng(5).normal(size=POINTS)
     figures = spectrum.sndr(record, CYCLES)

@@ -63,6 +63,26 @@ def write_parameters(path, values):
     return path
 
 
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in NAMES or words[0] in values:
+            raise ValueError(f"{path} line {number}: {line!r} is not a new parameter name and a value")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            values[words[0]] = math.nan
+        if not math.isfinite(values[words[0]]):
+            raise ValueError(f"{path} line {number}: {words[1]!r} is not a finite number")
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
 def model_opamp(opamp):
     if opamp.lag == 0 and opamp.lead > 0:
         opamp = replace(opamp, lag=opamp.lead / LEAD_TO_LAG)

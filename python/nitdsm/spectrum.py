@@ -32,7 +32,15 @@ def levels(codes):
     return (2 * array.astype(float) - TOP_CODE) / TOP_CODE
 
 
-def sndr(record, cycles, clock=CLOCK, band=BAND):
+def power_spectrum(record):
+    # power in each bin under the periodic Hann window, in full-scale units, so that a sine's bins add up to its power
+    record = np.asarray(record, dtype=float)
+    size = record.size
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(size) / size)
+    return 2 * np.abs(np.fft.rfft(record * window)) ** 2 / (size * np.sum(window**2))
+
+
+def _band_bins(record, cycles, clock, band):
     # record in full-scale units (1 is the DAC's top level), with a tone of cycles periods in it
     record = np.asarray(record, dtype=float)
     if record.ndim != 1 or record.size < LEAST_POINTS:
@@ -47,9 +55,12 @@ def sndr(record, cycles, clock=CLOCK, band=BAND):
     last = math.floor(band[1] / step)
     if not first + LOBE < cycles <= last - LOBE:
         raise ValueError(f"a tone of {cycles} cycles in {size} points lies outside the band's bins {first} to {last}")
+    return record, first, last
 
-    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(size) / size)
-    power = 2 * np.abs(np.fft.rfft(record * window)) ** 2 / (size * np.sum(window**2))
+
+def sndr(record, cycles, clock=CLOCK, band=BAND):
+    record, first, last = _band_bins(record, cycles, clock, band)
+    power = power_spectrum(record)
     bins = np.arange(power.size)
     tone = np.abs(bins - cycles) <= LOBE
     noise = (bins >= first) & (bins <= last) & ~tone
@@ -65,3 +76,21 @@ def sndr(record, cycles, clock=CLOCK, band=BAND):
 
 def code_sndr(codes, cycles, clock=CLOCK, band=BAND):
     return sndr(levels(codes), cycles, clock, band)
+
+
+def harmonics(record, cycles, clock=CLOCK, band=BAND):
+    # each harmonic that falls inside the band, in dB against the tone, by order
+    record, _, last = _band_bins(record, cycles, clock, band)
+    power = power_spectrum(record)
+
+    def lobe(centre):
+        return float(np.sum(power[centre - LOBE:centre + LOBE + 1]))
+
+    tone = lobe(cycles)
+    orders = range(2, last // cycles + 1)
+    return {order: 10 * math.log10(lobe(order * cycles) / tone) for order in orders
+            if order * cycles + LOBE <= last}
+
+
+def code_harmonics(codes, cycles, clock=CLOCK, band=BAND):
+    return harmonics(levels(codes), cycles, clock, band)

@@ -103,4 +103,105 @@ Performance
    * - references
      - Vrefp 0.7 V, Vrefn 0.1 V
 
-The measured figures, each with the run that made it and whether it comes from the schematic, an extracted layout or the model, are in the results table of the README. The rows not met yet are listed in signoff/pending.
+The table gives every row of the specification at each corner. The transistor rows come from the clean-clone CI run of commit 00695c5, with integrator1 as its extracted layout and every other block as its schematic. The model rows come from ``signoff sim signoff/nitdsm.toml model`` with the sources of commit a025d4f, with parameters from block runs at each corner. The logic rows come from ``signoff sim`` of logic_bench and logic_reset and from ``make logic-flow``. A row marked open is listed in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Source
+   * - peak SNDR in 24 kHz
+     - at least 78 dB
+     - 87.2
+     - 84.3
+     - 87.1
+     - model
+   * - dynamic range (SNDR at -60 dBFS plus 60 dB, stretch row)
+     - at least 86 dB
+     - 88.7
+     - 82.0
+     - 83.6
+     - model
+   * - first-integrator noise at 125 C, .noise estimate
+     - at most 25 uV
+     - 15.9
+     - 16.7
+     - 15.0
+     - extracted
+   * - first-integrator phase margin
+     - at least 60 deg
+     - 69.6
+     - 69.8
+     - 70.1
+     - extracted
+   * - comparator offset sigma, 30 seeded samples
+     - at most 18 mV
+     - 4.96
+     - 5.49
+     - 5.28
+     - schematic
+   * - mean code error at +FS/2
+     - within 1.5 %FS
+     - 0.00
+     - void, open
+     - -0.06
+     - extracted
+   * - model against transistors at +FS/2
+     - within 0.5 %FS
+     - 0.06
+     - void, open
+     - in the next CI run
+     - model and extracted
+   * - mean code error at -FS/2
+     - within 1.5 %FS
+     - 0.00
+     -
+     -
+     - extracted
+   * - supply current, 1.2 V, 27 C
+     - at most 250 uA
+     - 112.8
+     -
+     -
+     - extracted
+   * - INT2 and summer phase margins, differential and common mode
+     - at least 45 deg
+     - 63.8 or more
+     - 69.2 or more
+     - 58.8 or more
+     - schematic
+   * - bias start-up to 90%
+     - at most 20 us
+     - 6.5
+     - 7.1
+     - 6.1
+     - schematic
+   * - logic bench failures, reset unknowns, router violations
+     - 0
+     - 0, 0, 0
+     -
+     -
+     - RTL and routed logic
+   * - routed logic setup and hold slack, slow and fast Liberty with 5% derate
+     - at least 0 ns
+     - 2.155 and 0.189
+     -
+     -
+     - routed logic
+
+The SNDR against input level and the long spectrum below come from ``make sweep`` and ``make spectrum`` (doc/sweep.rst and doc/spectrum.rst, model with block-run parameters). The NTF is the loop-filter script's, beside the model's from its pulse bench.
+
+.. image:: sndr_level.png
+   :width: 60%
+
+.. image:: spectrum.png
+   :width: 60%
+
+.. image:: ntf.png
+   :width: 60%
+
+The unit-weight procedure above was run on the model in test mode with seeded unit values (``make test-mode``, doc/test_mode.rst).

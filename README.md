@@ -104,6 +104,10 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make model` | builds the real-number model and its pulse bench with Verilator into build/model |
 | `make logic-bench` | the self-checking logic bench in Verilator (about 10 CPU seconds) |
 | `make logic-reset` | the reset test of the logic in Icarus Verilog (under 1 CPU second) |
+| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (about 8 minutes of ngspice a corner, one corner after another) |
+| `make sweep` | SNDR against input level from -100 to 0 dBFS from the model at each corner, into doc/sweep.rst and doc/sndr_level.png |
+| `make spectrum` | a 2^16-point spectrum at -1 dBFS from the model at each corner, and the NTF, into doc/spectrum.rst, doc/spectrum.png and doc/ntf.png |
+| `make test-mode` | the unit-weight procedure of the datasheet on the model with seeded units, into doc/test_mode.rst |
 | `make logic-flow` | the logic through the stock OpenROAD flow of ihp-sg13g2 (flow/logic_flow.sh) into build/logic_flow, with its slacks and router violations (about 85 CPU seconds) |
 
 ## Layout of the sources
@@ -116,11 +120,11 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | rtl/ | the logic and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the loop, its bench top and its pulse bench |
 | flow/ | the OpenROAD configuration, constraints and flow script of the logic |
-| python/nitdsm/ | the loop-filter script and the measurement code |
+| python/nitdsm/ | the loop-filter script, the block runs and runner of the model, the sweeps and the measurement code |
 | benches/ | ngspice decks of the block benches, the logic bench and reset test, and the crossing corners |
 | signoff/ | the sign-off configurations (nitdsm, and integrator1 for the drawn block), their locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review, the design failures and the corner crossings |
+| doc/ | the datasheet, the design review, the design failures, the corner crossings, and the generated records of the sweep, the spectrum and the test mode |
 
 ## Packages
 

@@ -152,10 +152,10 @@ The table gives every row of the specification at each corner. The transistor ro
      - extracted
    * - model against transistors at +FS/2
      - within 0.5 %FS
-     - 0.06
+     - 0.056
      - void, open
-     - in the next CI run
-     - model and extracted
+     - 0.112
+     - model and extracted (CI run of commit dc52f12)
    * - mean code error at -FS/2
      - within 1.5 %FS
      - 0.00

@@ -319,3 +319,13 @@ Opamp fit against the nominal passives
 --------------------------------------
 
 The first block runs fitted each opamp to its loop bench against the nominal values of the generated include, scaled by the corner's RC. A Cx typed into the geometry (cx_w) then reached the bench but not the fit, which found a feedback factor above what its passives give and stopped, so the model gave no SNDR at all. The fit now takes the resistors and capacitors that the device runs measure at the corner. With the Cx of the planted fault the model then reads 72.3 dB of peak SNDR at the fast corner, and the design reads 87.2, 84.3 and 87.1 dB (``signoff sim signoff/nitdsm.toml model``).
+
+A doubled Cx caught only by a stopped block run
+-----------------------------------------------
+
+The first Cx fault doubled Cx. The summer's loop bench then printed its own Cx-residual Error line inside the model's block runs, the block run stopped, and the model gave no SNDR, which is a crash and not a catch. The block runs now pass over the loop decks' swing and Cx-residual judgements, which their own rows hold, and the fault swaps two digits of cx_w instead (see the next entry for the result).
+
+CI over its time limit with the model's block runs
+--------------------------------------------------
+
+In the clean-clone CI run of commit dc52f12 the spec phase took 110 minutes of wall time. Each typical modulator_dc transistor run took about 99 CPU minutes against 81 before, because other model runs shared the machine during its first half hour, and each modulator_dc run and model bench now adds about 9 CPU minutes of block runs, most of it the quantizer staircase of 79 clocks. The CI therefore ends past 120 minutes. Not mended (signoff/pending, ci_time and modulator_cpu).

@@ -47,7 +47,7 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, run stopped at 53.3 us (open) | -0.06 | integrator1 extracted |
 | function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 | | | integrator1 extracted |
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
-| model_agreement | modulator_dc | ±0.5 %FS | in the next CI run | void, the transistor run stops (open) | in the next CI run | model against integrator1 extracted |
+| model_agreement | modulator_dc | ±0.5 %FS | 0.056 (CI run of dc52f12) | void, the transistor run stops (open) | 0.112 (CI run of dc52f12) | model against integrator1 extracted |
 
 The model's rows come from `signoff sim signoff/nitdsm.toml model --corner typical,slow,fast` with the sources of commit a025d4f. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
 

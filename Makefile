@@ -110,16 +110,18 @@ model-parameters: $(MODEL_PARAMETERS)/stamp
 # of the other corners can still be made, and they name the corner that has none.
 $(MODEL_PARAMETERS)/stamp: $(BLOCK_RUN_SOURCES) build/model/nitdsm_model build/model/nitdsm_pulse
 	@rm -rf $(MODEL_RUNS) $(@D) && mkdir -p $(@D)
-	-signoff sim signoff/nitdsm.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_RUNS) \
-	  > $(@D)/signoff.log 2>&1
-	@for corner in $(MODEL_CORNERS); do \
-	  if test -f $(MODEL_RUNS)/spec/model/$$corner/parameters.txt; then \
-	    cp $(MODEL_RUNS)/spec/model/$$corner/parameters.txt $(@D)/$$corner.txt; \
-	  else \
-	    grep "^model $$corner:" $(@D)/signoff.log > $(@D)/$$corner.failed \
-	      || echo "model $$corner: no parameters.txt, and signoff printed no line for the corner" > $(@D)/$$corner.failed; \
-	    cat $(@D)/$$corner.failed; \
-	  fi; done
+	@echo "signoff sim signoff/nitdsm.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_RUNS)"
+	@signoff sim signoff/nitdsm.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_RUNS) \
+	  > $(@D)/signoff.log 2>&1; status=$$?; \
+	  if [ $$status -gt 128 ]; then echo "signoff was stopped by signal $$((status - 128))"; exit 1; fi; \
+	  for corner in $(MODEL_CORNERS); do \
+	    if test -f $(MODEL_RUNS)/spec/model/$$corner/parameters.txt; then \
+	      cp $(MODEL_RUNS)/spec/model/$$corner/parameters.txt $(@D)/$$corner.txt; \
+	    else \
+	      grep "^model $$corner:" $(@D)/signoff.log > $(@D)/$$corner.failed \
+	        || echo "model $$corner: no parameters.txt, and signoff printed no line for the corner" > $(@D)/$$corner.failed; \
+	      cat $(@D)/$$corner.failed; \
+	    fi; done
 	@touch $@
 
 # results of the model committed under doc/, outside CI

@@ -49,14 +49,14 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
 | model_agreement | modulator_dc | ±0.5 %FS | in the next CI run | void, the transistor run stops (open) | in the next CI run | model against integrator1 extracted |
 
-The model's rows come from `signoff sim signoff/nitdsm.toml model --corner C`, run on the commit that added the model bench. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
+The model's rows come from `signoff sim signoff/nitdsm.toml model --corner typical,slow,fast` with the sources of commit a025d4f. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
 
 | Row | Bench | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 83.3 at -1 dBFS | 87.0 at -1 dBFS |
+| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 84.3 at -1 dBFS | 87.1 at -1 dBFS |
 | model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 87.4 | 83.8 (open) | 91.3 |
-| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 83.3 | 87.0 |
-| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.9 |
+| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 84.3 | 87.1 |
+| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.6 |
 
 At the typical corner the model's mean code at +FS/2 is 5.2539 against the transistors' 5.2500 from the CI run above, and its code spread 0.435 against 0.433 (the model run without its noise source, as modulator_dc runs it, with the same block runs). The logic rows hold their own corners and run once.
 
@@ -104,6 +104,10 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make model` | builds the real-number model and its pulse bench with Verilator into build/model |
 | `make logic-bench` | the self-checking logic bench in Verilator (about 10 CPU seconds) |
 | `make logic-reset` | the reset test of the logic in Icarus Verilog (under 1 CPU second) |
+| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (about 8 minutes of ngspice a corner, one corner after another) |
+| `make sweep` | SNDR against input level from -100 to 0 dBFS from the model at each corner, into doc/sweep.rst and doc/sndr_level.png |
+| `make spectrum` | a 2^16-point spectrum at -1 dBFS from the model at each corner, and the NTF, into doc/spectrum.rst, doc/spectrum.png and doc/ntf.png |
+| `make test-mode` | the unit-weight procedure of the datasheet on the model with seeded units, into doc/test_mode.rst |
 | `make logic-flow` | the logic through the stock OpenROAD flow of ihp-sg13g2 (flow/logic_flow.sh) into build/logic_flow, with its slacks and router violations (about 85 CPU seconds) |
 
 ## Layout of the sources
@@ -116,11 +120,11 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | rtl/ | the logic and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the loop, its bench top and its pulse bench |
 | flow/ | the OpenROAD configuration, constraints and flow script of the logic |
-| python/nitdsm/ | the loop-filter script and the measurement code |
+| python/nitdsm/ | the loop-filter script, the block runs and runner of the model, the sweeps and the measurement code |
 | benches/ | ngspice decks of the block benches, the logic bench and reset test, and the crossing corners |
 | signoff/ | the sign-off configurations (nitdsm, and integrator1 for the drawn block), their locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review, the design failures and the corner crossings |
+| doc/ | the datasheet, the design review, the design failures, the corner crossings, and the generated records of the sweep, the spectrum and the test mode |
 
 ## Packages
 

@@ -99,7 +99,7 @@ MODEL_CORNERS := typical slow fast
 MODEL_RUNS := build/model/runs
 MODEL_PARAMETERS := build/model/parameters
 BLOCK_RUN_MODULES := blocks model model_run loopfilter smallsignal kit spectrum
-BLOCK_RUN_SOURCES := $(NETLISTS) build/logic/nitdsm_cosim.so build/layout/integrator1.gds $(wildcard spice/*.spice) \
+BLOCK_RUN_SOURCES := $(NETLISTS) build/logic/nitdsm_cosim.so build/layout/integrator1.gds build/extracted/integrator1_merged.spice $(wildcard spice/*.spice) \
   $(wildcard benches/*.sp) $(BLOCK_RUN_MODULES:%=python/nitdsm/%.py) signoff/nitdsm.toml signoff/nitdsm.limits.toml
 
 model-parameters: $(MODEL_PARAMETERS)/stamp
@@ -134,13 +134,21 @@ spectrum: $(MODEL_PARAMETERS)/stamp model
 test-mode: $(MODEL_PARAMETERS)/stamp model
 	$(PYTHON) -m nitdsm.testmode
 
-layout: build/layout/integrator1.gds
+layout: build/layout/integrator1.gds build/extracted/integrator1_merged.spice
 
 # Magic leaves EXTBlock and rhigh's nSD out of its GDS, so resistor_marks.py adds them
 build/layout/integrator1.gds: layout/integrator1.tcl layout/resistor_marks.py spice/loop_values.spice
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integrator1.tcl > $(@D)/magic.log 2>&1 || { tail $(@D)/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/resistor_marks.py $(@D)/integrator1_magic.gds $@
+
+# Magic writes each finger and each dummy of the drawn opamp as a device of its own, 146 where
+# the schematic has 35, and a modulator run evaluates every one of them at every iteration.
+build/extracted/integrator1_merged.spice: build/layout/integrator1.gds $(NETLISTS) spice/integrator1.spice \
+  spice/loop_values.spice python/nitdsm/extracted.py
+	@mkdir -p $(@D)
+	signoff extract signoff/integrator1.toml integrator1 > $(@D)/extract.log 2>&1 || { cat $(@D)/extract.log; exit 1; }
+	$(PYTHON) -m nitdsm.extracted $(@D)/integrator1.spice $@
 
 layout-png: build/layout/integrator1.gds
 	klayout -zz -r layout/picture.py

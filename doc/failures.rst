@@ -329,3 +329,20 @@ CI over its time limit with the model's block runs
 --------------------------------------------------
 
 In the clean-clone CI run of commit dc52f12 the spec phase took 110 minutes of wall time. Each typical modulator_dc transistor run took about 99 CPU minutes against 81 before, because other model runs shared the machine during its first half hour, and each modulator_dc run and model bench now adds about 9 CPU minutes of block runs, most of it the quantizer staircase of 79 clocks. The CI therefore ends past 120 minutes. Not mended (signoff/pending, ci_time and modulator_cpu).
+
+Looser truncation control, third round
+--------------------------------------
+
+Three looser settings were tried again on the modulator_dc deck of the CI run of dc52f12, run by hand with ngspice on one thread. Cut at 18.5 us at the typical corner, the kit's settings took 48,291 accepted points and 779 CPU seconds. A charge floor of the truncation-error test ten times ngspice's default (chgtol 1e-13) took 27,624 points and 508 seconds, XSPICE's trtol raised from 1 to 2 took 38,607 points and 635 seconds, and raised to 3 took 33,952 points and 584 seconds. Whole runs with them stopped with "timestep too small, cause unrecorded". With chgtol 1e-13 the stops came at 5.41 us at the slow corner and at 33.7 us (+FS/2) and 1.87 us (-FS/2) at the typical corner, and with the default sparse solver in place of KLU at 7.35 us at the typical corner. With trtol 3 they came at 24.6 us at the typical corner, 37.6 us at the fast corner and 4.66 us at the slow corner, and with trtol 2 at 11.3 us at the slow corner. The trtol 2 runs at the typical and fast corners were still going at 55 us when they were stopped by hand to free the machine. An iteration limit of 50 (itl4) left the stop and the iteration count of the slow chgtol run unchanged, so the step is cut by the truncation error and not by failed Newton iterations. The two stops that were traced at the slow corner, at 5.41 us and 3.83 us, came where an RC delay of the clock generator crosses its receiver after the step had grown to 1 to 10 ns, the second one in the supply ramp at 0.83 V. Schmitt-trigger receivers in a trial netlist moved those stops to 6.0 and 7.1 us without removing them. The modulator deck keeps the kit's settings (signoff/pending, modulator_cpu).
+
+ngspice as installed evaluates the devices on two OpenMP threads unless it is told otherwise. By hand that took 25% less wall time and 47% more CPU time than one thread (583 wall and 1,145 CPU seconds against 781 and 779). signoff starts every run with one thread, and the benches' own decks inherit that start-up file.
+
+Fingers of the drawn opamp
+--------------------------
+
+Magic writes each finger and each dummy of the drawn ota_p as a device of its own, 146 MOSFETs where the schematic has 35, and a perf profile of a running modulator deck put about three quarters of its time in the PSP model. The benches of signoff/nitdsm.toml now take Magic's netlist with the parallel fingers of one geometry merged into one instance with m, and with the 16 dummies whose four terminals share one net left out (python/nitdsm/extracted.py, 43 instances, every capacitor kept). On the modulator_dc deck cut at 14 us at the typical corner the accepted points and iterations stayed the same (34,531 against 34,532 and 160,305 against 160,366), and the run took 12% less CPU time (549 against 626 seconds). int1_loop reads the same margins, 69.60 and 57.86 degrees.
+
+Block runs one after another
+----------------------------
+
+The model's block runs at a corner ran one after another, and the quantizer staircase of 79 clocks took about ten of their eleven minutes. They now run side by side, the staircase as two decks over the windows of four and of three comparators, at a lower scheduling priority (nice 10) so that they leave the processor to the modulator's transistor runs beside them. A model bench at the typical corner read the same figures as before (87.152, 88.742 and 87.412 dB) with its block runs done in about 4.5 minutes on a loaded machine.

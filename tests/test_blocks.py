@@ -23,6 +23,18 @@ def test_trip_points_known_answer():
         assert abs(got - wanted) <= blocks.TRIP_STEP / 2
 
 
+def test_trip_points_in_parts():
+    trips = [0.93 * nominal + 1e-3 for nominal in loopfilter.thresholds()]
+    found = []
+    for part in blocks.QUANTIZER_PARTS:
+        levels = blocks.trip_levels(part)
+        found += blocks.trip_points(staircase_log(trips, levels), levels, part)
+    assert sorted(k for part in blocks.QUANTIZER_PARTS for k in part) == list(range(7))
+    assert len(found) == 7
+    for got, wanted in zip(found, trips):
+        assert abs(got - wanted) <= blocks.TRIP_STEP / 2
+
+
 def test_trip_points_keep_comparator_order():
     # a comparator that trips where its neighbour should is not read as that neighbour
     levels = blocks.trip_levels()

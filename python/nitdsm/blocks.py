@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nitdsm import loopfilter, model_run
@@ -18,6 +19,8 @@ TRIP_CENTRE = 0.95
 TRIP_STEP = 6e-3
 TRIP_STEPS = 11
 IDLE_CLOCKS = 2
+# the staircase runs as two decks side by side, each over its own comparators' windows
+QUANTIZER_PARTS = ((0, 1, 2, 3), (4, 5, 6))
 FIRST_EDGE = 20e-9
 READ_AFTER_EDGE = 0.5e-9 + 162.8e-9
 
@@ -42,7 +45,9 @@ def run_deck(text, folder, judged=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    # Block runs go beside the long transistor runs of modulator_dc, which set the check's wall time,
+    # so they yield the processor to them.
+    done = subprocess.run(["nice", "-n", "10", "ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode or ERRORS.search(ROW_JUDGEMENTS.sub("", log) if judged else log):
@@ -149,10 +154,11 @@ def run_dac(header, netlist, folder):
 
 # quantizer trip points
 
-def trip_levels():
+def trip_levels(comparators=range(7)):
+    nominal = TRIP_CENTRE * loopfilter.thresholds()
     levels = [0.0] * IDLE_CLOCKS
-    for nominal in TRIP_CENTRE * loopfilter.thresholds():
-        levels += [nominal + (j - TRIP_STEPS // 2) * TRIP_STEP for j in range(TRIP_STEPS)]
+    for k in comparators:
+        levels += [nominal[k] + (j - TRIP_STEPS // 2) * TRIP_STEP for j in range(TRIP_STEPS)]
     return levels
 
 
@@ -208,14 +214,15 @@ def quantizer_deck(header, netlist, levels):
                 ["spice/quantizer.spice"])
 
 
-def trip_points(log, levels):
+def trip_points(log, levels, comparators=range(7)):
     half = re.search(r"^vhalf\s+(\S+)", log, re.M)
     rows = {int(m): [float(v) for v in values.split()] for m, values in re.findall(r"^bits\s+(\d+)\s+(.+)$", log, re.M)}
     if not half or sorted(rows) != list(range(len(levels))) or any(len(bits) != 7 for bits in rows.values()):
         raise MeasurementError("the quantizer run did not print a bit vector at every level")
     bits = [[value > float(half[1]) for value in rows[m]] for m in range(len(levels))]
     trips = []
-    for k, nominal in enumerate(TRIP_CENTRE * loopfilter.thresholds()):
+    for k in comparators:
+        nominal = TRIP_CENTRE * loopfilter.thresholds()[k]
         order = sorted(range(len(levels)), key=lambda m: levels[m])
         states = [bits[m][k] for m in order]
         first_high = states.index(True) if True in states else None
@@ -229,10 +236,10 @@ def trip_points(log, levels):
     return trips
 
 
-def run_quantizer(header, netlist, folder):
-    levels = trip_levels()
+def run_quantizer_part(header, netlist, folder, comparators):
+    levels = trip_levels(comparators)
     log = run_deck(quantizer_deck(header, netlist, levels), folder)
-    return trip_points(log, levels)
+    return trip_points(log, levels, comparators)
 
 
 # first-integrator noise
@@ -265,11 +272,16 @@ def end_capacitance(name, total):
 
 def corner_parameters(header, netlist, folder, corner):
     folder = Path(folder)
-    devices = run_devices(header, netlist, folder / "devices")
-    dac = run_dac(header, netlist, folder / "dac")
-    trips = run_quantizer(header, netlist, folder / "quantizer")
-    density = run_noise(header, netlist, folder / "noise")
-    loops = run_loop_benches(header, netlist, folder / "loops")
+    # every block run has its own folder and ngspice process, so they run side by side
+    with ThreadPoolExecutor(4 + len(QUANTIZER_PARTS)) as pool:
+        quantizer = [pool.submit(run_quantizer_part, header, netlist, folder / f"quantizer{index}", comparators)
+                     for index, comparators in enumerate(QUANTIZER_PARTS, 1)]
+        devices = pool.submit(run_devices, header, netlist, folder / "devices")
+        dac = pool.submit(run_dac, header, netlist, folder / "dac")
+        density = pool.submit(run_noise, header, netlist, folder / "noise")
+        loops = pool.submit(run_loop_benches, header, netlist, folder / "loops")
+    devices, dac, density, loops = devices.result(), dac.result(), density.result(), loops.result()
+    trips = [trip for part in quantizer for trip in part.result()]
     # The opamps are fitted against the passives as the kit gives them at this corner, so the
     # fit takes no RC scale of its own.
     measured = loopfilter.Design(**{name: devices[name] for name in loopfilter.Design.__dataclass_fields__})

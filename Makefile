@@ -10,9 +10,9 @@ space := $(empty) $(empty)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic model model-parameters sweep spectrum test-mode logic-bench logic-reset logic-flow layout layout-png loop test signoff modulator check crossings clean
+.PHONY: all netlists logic model model-parameters sweep spectrum test-mode logic-bench logic-reset logic-flow layout extracted layout-png loop test signoff modulator check crossings clean
 
-all: netlists logic model layout
+all: netlists logic model layout extracted
 
 loop:
 	$(PYTHON) -m nitdsm.loopfilter
@@ -134,7 +134,9 @@ spectrum: $(MODEL_PARAMETERS)/stamp model
 test-mode: $(MODEL_PARAMETERS)/stamp model
 	$(PYTHON) -m nitdsm.testmode
 
-layout: build/layout/integrator1.gds build/extracted/integrator1_merged.spice
+layout: build/layout/integrator1.gds
+
+extracted: build/extracted/integrator1_merged.spice
 
 # Magic leaves EXTBlock and rhigh's nSD out of its GDS, so resistor_marks.py adds them
 build/layout/integrator1.gds: layout/integrator1.tcl layout/resistor_marks.py spice/loop_values.spice

@@ -95,6 +95,7 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make logic` | builds the logic into build/logic/nitdsm_cosim.so with Verilator (ngspice vlnggen) |
 | `make layout` | draws integrator1 with Magic into build/layout/integrator1.gds |
+| `make extracted` | extracts integrator1 with `signoff extract` and merges its parallel fingers (python/nitdsm/extracted.py) into build/extracted/integrator1_merged.spice, the netlist that the modulator's benches simulate |
 | `make layout-png` | draws doc/integrator1_layout.png from that GDS |
 | `make loop` | runs the loop-filter script, which rewrites spice/loop_values.spice |
 | `make test` | the pytest tests |

@@ -103,7 +103,7 @@ Performance
    * - references
      - Vrefp 0.7 V, Vrefn 0.1 V
 
-The table gives every row of the specification at each corner. The transistor rows come from the clean-clone CI run of commit 00695c5, with integrator1 as its extracted layout and every other block as its schematic. The model rows come from ``signoff sim signoff/nitdsm.toml model`` with the sources of commit a025d4f, with parameters from block runs at each corner. The logic rows come from ``signoff sim`` of logic_bench and logic_reset and from ``make logic-flow``. A row marked open is listed in signoff/pending with its reason.
+The table gives every row of the specification at each corner. Every row comes from the clean-clone CI run of commit ec23397. The transistor rows simulate integrator1 as its extracted layout, with the parallel fingers of each device merged, and every other block as its schematic. The model rows take their parameters from block runs at each corner, and the logic rows come from logic_bench, logic_reset and the flow script. A row marked open is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The table gives every row of the specification at each corner. The transistor ro
      - 0.056
      - void, open
      - 0.112
-     - model and extracted (CI run of commit dc52f12)
+     - model and extracted
    * - mean code error at -FS/2
      - within 1.5 %FS
      - 0.00

@@ -346,3 +346,8 @@ Block runs one after another
 ----------------------------
 
 The model's block runs at a corner ran one after another, and the quantizer staircase of 79 clocks took about ten of their eleven minutes. They now run side by side, the staircase as two decks over the windows of four and of three comparators, at a lower scheduling priority (nice 10) so that they leave the processor to the modulator's transistor runs beside them. A model bench at the typical corner read the same figures as before (87.152, 88.742 and 87.412 dB) with its block runs done in about 4.5 minutes on a loaded machine.
+
+Planted layout fault stopped in its build
+-----------------------------------------
+
+The first build of the merged netlist was part of ``make layout``, which is also the build of the planted layout fault of signoff/integrator1.toml. ``signoff extract`` refuses a layout that does not match its schematic, so the fault's build failed, and signoff counts a failed build as no catch. The merged netlist is now the target ``make extracted``, which ``make all`` builds and the layout fault's build does not, and the fault is caught by LVS again.

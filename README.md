@@ -20,7 +20,7 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit 00695c5 with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. The two commits after it change documents and the wording of reasons in signoff/pending, and the figures were not made again after them. integrator1 is simulated as its extracted layout, and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit ec23397 with an empty HOME, which ran `signoff run` on signoff/integrator1.toml and signoff/nitdsm.toml. integrator1 is simulated as its extracted layout, Magic's netlist with the parallel fingers of each device merged (`make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist |
 |---|---|---|---|---|---|---|
@@ -39,41 +39,36 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 | plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.91 to 0.92 | 1.00 to 1.11 | 0.88 to 0.92 | schematic |
 | hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.75 | -0.25 to 2.25 | -0.25 to 0.25 | schematic |
 | quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 0 | 0 | 0 | schematic |
-| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 12.6 | 12.1 | 9.9 | schematic |
+| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 12.6 | 12.2 | 9.8 | schematic |
 | hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | schematic |
 | vmid_level (own) | quantizer_levels | 300 to 600 mV | 418 | 426 | 412 | schematic |
-| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 1.12 | 0.08 | 1.97 | schematic |
+| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 1.12 | 0.08 | 1.98 | schematic |
 | bias_startup | bias_startup | ≤ 20 us | 6.5 | 7.1 | 6.1 | schematic |
-| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, run stopped at 53.3 us (open) | -0.06 | integrator1 extracted |
+| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | void, the run stopped at 76.1 us (open) | -0.06 | integrator1 extracted |
 | function_typical (-FS/2) | modulator_dc | ±1.5 %FS | 0.00 | | | integrator1 extracted |
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.8 | | | integrator1 extracted |
-| model_agreement | modulator_dc | ±0.5 %FS | 0.056 (CI run of dc52f12) | void, the transistor run stops (open) | 0.112 (CI run of dc52f12) | model against integrator1 extracted |
+| model_agreement | modulator_dc | ±0.5 %FS | 0.056 | void, the transistor run stopped (open) | 0.112 | model against integrator1 extracted |
+| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 84.3 at -1 dBFS | 87.1 at -1 dBFS | model |
+| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 87.4 | 83.8 (open) | 91.3 | model |
+| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 84.3 | 87.1 | model |
+| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.6 | model |
 
-The model's rows come from `signoff sim signoff/nitdsm.toml model --corner typical,slow,fast` with the sources of commit a025d4f. The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
+The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py), on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source. modulator_dc runs the same model without its noise source beside each transistor run. At the typical corner the model reads a mean code of 5.2539 at +FS/2 against the transistors' 5.2500, and a code spread of 0.435 against 0.433. At the fast corner the transistors read 5.2461 (-0.06 %FS) with a code spread of 0.604 against the model's 0.502, inside the 0.3 that the check allows. The supplies drew 112.8 uA at +FS/2.
 
-| Row | Bench | Limit | typical | slow | fast |
-|---|---|---|---|---|---|
-| sndr_peak (largest of seven levels from -12 to 0 dBFS) | model | ≥ 78 dB | 87.2 at -1 dBFS | 84.3 at -1 dBFS | 87.1 at -1 dBFS |
-| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 87.4 | 83.8 (open) | 91.3 |
-| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 87.2 | 84.3 | 87.1 |
-| dynamic_range_stretch (SNDR at -60 dBFS plus 60 dB, printed only) | model | ≥ 86 dB | 88.7 | 82.0 | 83.6 |
-
-At the typical corner the model's mean code at +FS/2 is 5.2539 against the transistors' 5.2500 from the CI run above, and its code spread 0.435 against 0.433 (the model run without its noise source, as modulator_dc runs it, with the same block runs). The logic rows hold their own corners and run once.
+The logic rows hold their own corners and run once.
 
 | Row | Bench | Limit | Result | Source |
 |---|---|---|---|---|
-| logic_bench | logic_bench | 0 failures | 0 | RTL in Verilator, `signoff sim signoff/nitdsm.toml logic_bench` |
+| logic_bench | logic_bench | 0 failures | 0 | RTL in Verilator |
 | logic_bench_checked | logic_bench | ≥ 1000 checks | 4,435,398 | the same run |
-| logic_reset | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, `signoff sim signoff/nitdsm.toml logic_reset` |
-| logic_setup | logic_flow | ≥ 0 ns | 2.155 | routed logic, slow and fast Liberty with a 5% derate, `make logic-flow` |
+| logic_reset | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
+| logic_setup | logic_flow | ≥ 0 ns | 2.155 | routed logic, slow and fast Liberty with a 5% derate |
 | logic_hold | logic_flow | ≥ 0 ns | 0.189 | the same run |
 | logic_route | logic_flow | 0 violations | 0 | the same run |
 
-Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). Without that capacitance ngspice's Newton iteration could fail at every time step where a delay ramp of the clock generator crosses its receiver, and the runs stopped with "timestep too small". With it, all 90 seeded comparator_offset runs finish, and quantizer_levels reads every level right at the three corners. The comparator benches also take a largest time step of 1 ns. The slow-corner modulator run now goes to 53.3 us, where it stops in the comparators' reset on the truncation error, so mean_code is void at that corner. The causes and the settings tried are in doc/failures.rst. The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
+Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). Without that capacitance ngspice's Newton iteration could fail at every time step where a delay ramp of the clock generator crosses its receiver. The comparator benches also take a largest time step of 1 ns. The slow-corner modulator run goes to 76.1 us, where it stops at the end of the comparators' reset on the truncation error, so mean_code is void at that corner. Looser truncation settings make every run cheaper and stop some whole run earlier (doc/failures.rst). The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
 
-At the typical corner both modulator runs read the ideal mean code, 5.250 at +FS/2 and 1.750 at -FS/2, with a code spread of 0.433 against 0.433 from the behavioural loop built from the corner's own loop benches (DR21). The fast run read 5.246 (-0.06 %FS) with a code spread of 0.611 against 0.433, inside the 0.3 that the check allows. The supplies drew 112.8 uA at +FS/2.
-
-The CI run took 86 minutes of wall time and 312 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. Each modulator_dc run at the typical and fast corners took 79 to 81 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at, and the slow-corner run stopped after 35 minutes. On a 2-core machine the same 312 CPU minutes would take about 156 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The modulator bench's time-out is 110 minutes, which still ends the whole CI inside its 120. These targets stand open in signoff/pending.
+The CI run took 97 minutes of wall time and 426 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. The spec phase took 89 minutes and the planted faults 6.4. Each modulator_dc transistor run at the typical and fast corners took 80 to 83 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at. The merged fingers of the drawn opamp take about 12% off each run. On a 2-core machine the same CPU time would take about 213 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The modulator bench's time-out is 110 minutes. These targets stand open in signoff/pending.
 
 ## Use
 
@@ -105,7 +100,7 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make model` | builds the real-number model and its pulse bench with Verilator into build/model |
 | `make logic-bench` | the self-checking logic bench in Verilator (about 10 CPU seconds) |
 | `make logic-reset` | the reset test of the logic in Icarus Verilog (under 1 CPU second) |
-| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (about 8 minutes of ngspice a corner, one corner after another) |
+| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (the block runs of a corner side by side, about 5 minutes a corner, one corner after another) |
 | `make sweep` | SNDR against input level from -100 to 0 dBFS from the model at each corner, into doc/sweep.rst and doc/sndr_level.png |
 | `make spectrum` | a 2^16-point spectrum at -1 dBFS from the model at each corner, and the NTF, into doc/spectrum.rst, doc/spectrum.png and doc/ntf.png |
 | `make test-mode` | the unit-weight procedure of the datasheet on the model with seeded units, into doc/test_mode.rst |

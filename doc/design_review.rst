@@ -103,7 +103,7 @@ Findings
    * - DR18
      - serious
      - A modulator_dc run took 68 CPU minutes and the CI 72 minutes of wall time, against 10 and 30.
-     - The run prints its accepted and rejected points, iterations and the points in each 10 ns of the clock. The shunt and the segments of the loop resistors outside the DAC went, the clock pin has real edges and its pad capacitance, and KLU solves the extracted integrator. The benches take the drawn integrator's netlist with its parallel fingers merged, 43 instances in place of 146 (12% less CPU time on the same points), and the model's block runs go side by side at a lower priority. Every looser truncation setting tried still stops some whole run (doc/failures.rst).
+     - The run prints its accepted and rejected points, iterations and the points in each 10 ns of the clock. The shunt and the segments of the loop resistors outside the DAC went, the clock pin has real edges and its pad capacitance, and KLU solves the extracted integrator. The benches take the drawn integrator's netlist with its parallel fingers merged, 43 instances in place of 146 (12% less CPU time on the same points in a 14 us deck run by hand), and the model's block runs go side by side at a lower priority. Every looser truncation setting tried still stops some whole run (doc/failures.rst).
      - modulator_dc prints cpu_s, points_per_clock and its phase histogram. The CPU targets stand open in signoff/pending.
    * - DR19
      - serious

@@ -340,12 +340,12 @@ ngspice as installed evaluates the devices on two OpenMP threads unless it is to
 Fingers of the drawn opamp
 --------------------------
 
-Magic writes each finger and each dummy of the drawn ota_p as a device of its own, 146 MOSFETs where the schematic has 35, and a perf profile of a running modulator deck put about three quarters of its time in the PSP model. The benches of signoff/nitdsm.toml now take Magic's netlist with the parallel fingers of one geometry merged into one instance with m, and with the 16 dummies whose four terminals share one net left out (python/nitdsm/extracted.py, 43 instances, every capacitor kept). On the modulator_dc deck cut at 14 us at the typical corner the accepted points and iterations stayed the same (34,531 against 34,532 and 160,305 against 160,366), and the run took 12% less CPU time (549 against 626 seconds). int1_loop reads the same margins, 69.60 and 57.86 degrees.
+Magic writes each finger and each dummy of the drawn ota_p as a device of its own, 146 MOSFETs where the schematic has 35, and a perf profile of a running modulator deck put about three quarters of its time in the PSP model. The benches of signoff/nitdsm.toml now take Magic's netlist with the parallel fingers of one geometry merged into one instance with m, and with the 16 dummies whose four terminals share one net left out (python/nitdsm/extracted.py, 43 instances, every capacitor kept). On the modulator_dc deck cut at 14 us at the typical corner the accepted points and iterations stayed the same (34,531 against 34,532 and 160,305 against 160,366), and the run took 12% less CPU time (549 against 626 seconds). int1_loop reads the same margins, 69.60 and 57.86 degrees. In the CI runs of b3e780c and ec23397 the modulator's mean codes were those of the runs before, and the slow-corner run went to 76.1 us before it stopped, where it had stopped at 19.8 us in the CI run of dc52f12.
 
 Block runs one after another
 ----------------------------
 
-The model's block runs at a corner ran one after another, and the quantizer staircase of 79 clocks took about ten of their eleven minutes. They now run side by side, the staircase as two decks over the windows of four and of three comparators, at a lower scheduling priority (nice 10) so that they leave the processor to the modulator's transistor runs beside them. A model bench at the typical corner read the same figures as before (87.152, 88.742 and 87.412 dB) with its block runs done in about 4.5 minutes on a loaded machine.
+The model's block runs at a corner ran one after another, and in the CI run of dc52f12 the quantizer staircase of 79 clocks took about ten of their eleven minutes. They now run side by side, the staircase as two decks over the windows of four and of three comparators, at a lower scheduling priority (nice 10) so that they leave the processor to the modulator's transistor runs beside them. A model bench at the typical corner (``signoff sim signoff/nitdsm.toml model --corner typical``) read the same figures as before (87.152, 88.742 and 87.412 dB) with its block runs done in about 4.5 minutes on a loaded machine, and the planted faults of nitdsm took 280 and 382 seconds in the two CI runs that followed, against 581.
 
 Planted layout fault stopped in its build
 -----------------------------------------

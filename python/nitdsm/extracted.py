@@ -1,6 +1,5 @@
 import re
 import sys
-from collections import OrderedDict
 from pathlib import Path
 
 MOSFET = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$", re.I)
@@ -36,7 +35,7 @@ def merge(text):
     Every other element, the capacitors among them, is kept as Magic wrote it.
     """
     lines = text.splitlines()
-    groups = OrderedDict()
+    groups = {}
     names = {}
     kept = []
     inside = False

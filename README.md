@@ -68,7 +68,7 @@ The logic rows hold their own corners and run once.
 
 Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). Without that capacitance ngspice's Newton iteration could fail at every time step where a delay ramp of the clock generator crosses its receiver. The comparator benches also take a largest time step of 1 ns. The slow-corner modulator run goes to 76.1 us, where it stops at the end of the comparators' reset on the truncation error, so mean_code is void at that corner. Looser truncation settings make every run cheaper and stop some whole run earlier (doc/failures.rst). The drawn integrator1 passes `signoff run signoff/integrator1.toml` (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
 
-The CI run took 97 minutes of wall time and 426 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. The spec phase took 89 minutes and the planted faults 6.4. Each modulator_dc transistor run at the typical and fast corners took 80 to 83 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at. The merged fingers of the drawn opamp take about 12% off each run. On a 2-core machine the same CPU time would take about 213 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The modulator bench's time-out is 110 minutes. These targets stand open in signoff/pending.
+The CI run took 97 minutes of wall time and 426 CPU minutes on 8 cores, against 30 minutes and 120 CPU minutes. The spec phase took 89 minutes and the planted faults 6.4. Each modulator_dc transistor run at the typical and fast corners took 80 to 83 CPU minutes on one core, with 958 to 983 accepted points a clock after the reset release, against the 10 CPU minutes aimed at. The merged fingers of the drawn opamp took 12% off a 14 us deck run by hand at the typical corner with the same time points (doc/failures.rst). On a 2-core machine the same CPU time would take about 213 minutes, past CI's limit of 120, so the project lands only on a machine with more cores until these runs are made cheaper. The modulator bench's time-out is 110 minutes. These targets stand open in signoff/pending.
 
 ## Use
 
@@ -100,7 +100,7 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make model` | builds the real-number model and its pulse bench with Verilator into build/model |
 | `make logic-bench` | the self-checking logic bench in Verilator (about 10 CPU seconds) |
 | `make logic-reset` | the reset test of the logic in Icarus Verilog (under 1 CPU second) |
-| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (the block runs of a corner side by side, about 5 minutes a corner, one corner after another) |
+| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (the block runs of a corner side by side, one corner after another; a typical-corner model bench took about 5 minutes on a loaded machine) |
 | `make sweep` | SNDR against input level from -100 to 0 dBFS from the model at each corner, into doc/sweep.rst and doc/sndr_level.png |
 | `make spectrum` | a 2^16-point spectrum at -1 dBFS from the model at each corner, and the NTF, into doc/spectrum.rst, doc/spectrum.png and doc/ntf.png |
 | `make test-mode` | the unit-weight procedure of the datasheet on the model with seeded units, into doc/test_mode.rst |

@@ -122,6 +122,24 @@ def test_code_spread_tells_a_healthy_loop_from_an_oscillating_one():
     assert measure.code_spread(times, oscillating, -1.0) == pytest.approx(2.0)
 
 
+def test_spread_difference_is_relative_to_the_model():
+    assert measure.spread_difference(0.5, 0.4) == pytest.approx(0.25)
+    assert measure.spread_difference(0.433, 0.433) == 0.0
+
+
+def test_spread_difference_catches_either_side_of_the_model():
+    assert measure.spread_difference(0.3, 0.4) == pytest.approx(0.25)
+    assert measure.spread_difference(0.4, 0.3) == pytest.approx(1 / 3)
+
+
+@pytest.mark.parametrize("spread, model_spread", [
+    (None, 0.4), (0.4, None), (float("nan"), 0.4), (0.4, float("inf")), (0.4, 0.0), (-0.1, 0.4), ("0.4", 0.4),
+])
+def test_spread_difference_fails_on_a_missing_or_bad_input(spread, model_spread):
+    with pytest.raises(ValueError):
+        measure.spread_difference(spread, model_spread)
+
+
 def test_ideal_code_and_error():
     assert measure.ideal_code(0.5) == pytest.approx(5.25)
     assert measure.ideal_code(-0.5) == pytest.approx(1.75)

@@ -125,6 +125,15 @@ def code_spread(clock_times, codes, release, window=WINDOW):
     return float(np.std(window_codes(clock_times, codes, release, window)))
 
 
+def spread_difference(spread, model_spread):
+    # relative to the model's spread at the same corner, above or below it
+    spread = _number(spread, "code spread")
+    model_spread = _number(model_spread, "model spread")
+    if spread < 0 or model_spread <= 0:
+        raise ValueError(f"a code spread of {spread} against a model spread of {model_spread} can't be compared")
+    return abs(spread - model_spread) / model_spread
+
+
 def ideal_code(vin_fs):
     vin_fs = _number(vin_fs, "vin_fs")
     return TOP_CODE / 2 * (1 + vin_fs)

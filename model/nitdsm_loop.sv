@@ -20,13 +20,16 @@ module nitdsm_loop #(
   localparam int VG1 = 0;
   localparam int A1 = 1;
   localparam int X1 = 2;
-  localparam int VG2 = 3;
-  localparam int A2 = 4;
-  localparam int X2 = 5;
-  localparam int VS = 6;
-  localparam int A3 = 7;
-  localparam int Y = 8;
-  localparam int DAC = 9;
+  localparam int Z1 = 3;
+  localparam int VG2 = 4;
+  localparam int A2 = 5;
+  localparam int X2 = 6;
+  localparam int Z2 = 7;
+  localparam int VS = 8;
+  localparam int A3 = 9;
+  localparam int X3 = 10;
+  localparam int Z3 = 11;
+  localparam int DAC = 12;
   localparam int STATES = DAC + ELEMENTS;
   localparam int STAGES = 3;
   localparam real PI = 3.14159265358979323846;
@@ -40,6 +43,7 @@ module nitdsm_loop #(
   real tau [STAGES];
   real lead [STAGES];
   real lag [STAGES];
+  real delay [STAGES];
 
   real state [STATES];
   real drive [ELEMENTS];
@@ -83,6 +87,7 @@ module nitdsm_loop #(
       tau[j] = gain[j] / (2.0 * PI * nitdsm_values::get({stage[j], "_gbw"}));
       lead[j] = nitdsm_values::get({stage[j], "_lead"});
       lag[j] = nitdsm_values::get({stage[j], "_lag"});
+      delay[j] = nitdsm_values::get({stage[j], "_delay"});
     end
 
     require(period > 0.0 && reference > 0.0, "period and reference must be positive");
@@ -100,6 +105,8 @@ module nitdsm_loop #(
               $sformatf("%s lead and lag must not be negative, and lead must be below tau", stage[j]));
       require(lag[j] > 0.0 || lead[j] == 0.0,
               $sformatf("%s has a lead without a lag, so its output would follow its input's slope", stage[j]));
+      require(delay[j] >= 0.0 && delay[j] < period / 2.0,
+              $sformatf("%s delay must not be negative and must lie inside half a clock", stage[j]));
     end
     if (substeps < 32) $fatal(1, "+substeps=%0d: at least 32 a clock are needed", substeps);
   endfunction
@@ -142,28 +149,31 @@ module nitdsm_loop #(
     return dc + amplitude * $sin(2.0 * PI * frequency * t) + noise;
   endfunction
 
-  // tau da/dt = A0 vin - a, lag dx/dt = a + lead da/dt - x
-  function automatic void opamp(int j, real vin, real a, real x, output real da, output real dx);
-    da = (gain[j] * vin - a) / tau[j];
-    dx = lag[j] > 0.0 ? (a + lead[j] * da - x) / lag[j] : da;
+  function automatic void opamp(int j, real vin, real a, real x, real z, output real da, output real dx,
+                                output real dz, output real out, output real dout);
+    nitdsm_opamp::slope(gain[j], tau[j], lead[j], lag[j], delay[j], vin, a, x, z, da, dx, dz, out, dout);
+  endfunction
+
+  function automatic real y_of(real s [STATES]);
+    return nitdsm_opamp::output_of(delay[2], s[X3], s[Z3]);
   endfunction
 
   function automatic void slope(input real s [STATES], input real u, output real ds [STATES]);
-    real current;
-    opamp(0, s[VG1], s[A1], s[X1], ds[A1], ds[X1]);
-    opamp(1, s[VG2], s[A2], s[X2], ds[A2], ds[X2]);
-    opamp(2, s[VS], s[A3], s[Y], ds[A3], ds[Y]);
+    real current, x1, dx1, x2, dx2, y, dy;
+    opamp(0, s[VG1], s[A1], s[X1], s[Z1], ds[A1], ds[X1], ds[Z1], x1, dx1);
+    opamp(1, s[VG2], s[A2], s[X2], s[Z2], ds[A2], ds[X2], ds[Z2], x2, dx2);
+    opamp(2, s[VS], s[A3], s[X3], s[Z3], ds[A3], ds[X3], ds[Z3], y, dy);
 
     // INT1: rin crossed from the input, the DAC elements onto the other side
     current = -(u + s[VG1]) / rin;
     for (int i = 0; i < ELEMENTS; i++) current += (s[DAC + i] - s[VG1]) / ru[i];
-    ds[VG1] = (current - c1 * ds[X1]) / (c1 + cg1);
+    ds[VG1] = (current - c1 * dx1) / (c1 + cg1);
 
     // INT2: r2 crossed from x1
-    ds[VG2] = (-c2 * ds[X2] - (s[X1] + s[VG2]) / r2) / (c2 + 2.0 * cvg + cg2);
+    ds[VG2] = (-c2 * dx2 - (x1 + s[VG2]) / r2) / (c2 + 2.0 * cvg + cg2);
 
     // summer: rff1 and cx crossed from x1, rff2 straight from x2, rf from y
-    ds[VS] = (-cx * ds[X1] - (s[X1] + s[VS]) / rff1 + (s[X2] - s[VS]) / rff2 - (s[Y] + s[VS]) / rf) / (cx + cg3);
+    ds[VS] = (-cx * dx1 - (x1 + s[VS]) / rff1 + (x2 - s[VS]) / rff2 - (y + s[VS]) / rf) / (cx + cg3);
 
     // the current of each DAC resistor lags its far end by the line's RC
     for (int i = 0; i < ELEMENTS; i++)
@@ -232,8 +242,8 @@ module nitdsm_loop #(
     end
 
     // comparators
-    for (int k = 0; k < COMPARATORS; k++) therm[k] <= state[Y] > threshold[k];
-    y_sample <= state[Y];
+    for (int k = 0; k < COMPARATORS; k++) therm[k] <= y_of(state) > threshold[k];
+    y_sample <= y_of(state);
   end
 
 endmodule

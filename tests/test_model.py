@@ -74,7 +74,7 @@ def test_the_same_network_gives_the_script_ntf_exactly(design, tmp_path, monkeyp
 def test_measured_opamps_give_the_script_ntf(design, tmp_path, corner):
     conditions = loopfilter.Conditions(rc=loopfilter.corner_rc(corner))
     measured = loopfilter.measured_opamps(corner)
-    opamps = loopfilter.Opamps(*(model_run.model_opamp(getattr(measured, stage)) for stage in model_run.STAGES))
+    opamps = model_run.model_opamps(measured, design, conditions)
     values = model_run.script_parameters(design, opamps, conditions)
     model = model_ntf(values, tmp_path)
     script = loopfilter.ntf_figures(loopfilter.build(design, opamps, conditions))
@@ -232,6 +232,15 @@ def test_the_parameter_writer_refuses_an_incomplete_set(tmp_path, typical):
         model_run.write_parameters(tmp_path / "loop.txt", typical | {"rf": float("inf")})
     with pytest.raises(ValueError, match="rf"):
         model_run.write_parameters(tmp_path / "loop.txt", typical | {"rf": "60k"})
+
+
+def test_notes_of_the_parameter_file_are_kept_and_skipped(tmp_path, typical):
+    path = model_run.write_parameters(tmp_path / "loop.txt", typical, ["ru1 to ru7: seeds 1 to 7"])
+    assert model_run.read_notes(path) == ["ru1 to ru7: seeds 1 to 7"]
+    assert model_run.read_parameters(path) == pytest.approx(typical)
+    assert np.mean(model_run.run(path, 256, dc=0.5).codes) == pytest.approx(5.25, abs=0.05)
+    with pytest.raises(ValueError, match="one line"):
+        model_run.write_parameters(tmp_path / "loop.txt", typical, ["two\nlines"])
 
 
 def test_the_parameter_reader_gives_back_what_was_written(tmp_path, typical):

@@ -8,8 +8,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from nitdsm import loopfilter, spectrum
+from nitdsm.smallsignal import margin
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build" / "model" / "nitdsm_model"
@@ -21,7 +23,7 @@ NAMES = (
     ("period", "reference", "rin", "c1", "cg1")
     + tuple(f"ru{i}" for i in range(1, ELEMENTS + 1))
     + ("driver_delay", "line_delay", "r2", "c2", "cvg", "cg2", "rff1", "rff2", "rf", "cx", "cg3")
-    + tuple(f"{stage}_{name}" for stage in STAGES for name in ("gain_db", "gbw", "lead", "lag"))
+    + tuple(f"{stage}_{name}" for stage in STAGES for name in ("gain_db", "gbw", "lead", "lag", "delay"))
     + tuple(f"threshold{k}" for k in range(1, ELEMENTS + 1))
     + ("noise_density",)
 )
@@ -31,11 +33,13 @@ RESET_CLOCKS = 64
 PULSE_CLOCKS = 128
 PULSE_COUNT = 4
 
-# The model's opamp has no delay term, and a lead needs a lag above it so that the
-# output never follows the slope of its input. Where the script's opamp has a lead
-# alone, the lag is put at five times the lead's frequency, which keeps each loop
-# bench's phase margin within 3 degrees of the script's at the typical corner.
-LEAD_TO_LAG = 5.0
+# A lead in the model's opamp needs a lag above it so that the output never follows the
+# slope of its input. The lag is put at twenty times the lead's frequency, but no shorter than
+# MINIMUM_LAG, which keeps it stable at 128 steps a clock, and the delay is then fitted again
+# so that each loop bench's margin stays that of the fitted opamp.
+LEAD_TO_LAG = 20.0
+MINIMUM_LAG = 1.25e-9
+MARGIN_FREQUENCIES = np.logspace(4, 9, 2001)
 
 
 class ModelError(RuntimeError):
@@ -49,7 +53,7 @@ def _finite(value):
 
 # parameter file
 
-def write_parameters(path, values):
+def write_parameters(path, values, notes=()):
     names = set(values)
     missing = [name for name in NAMES if name not in names]
     unknown = sorted(names - set(NAMES))
@@ -59,8 +63,15 @@ def write_parameters(path, values):
         if not _finite(values[name]):
             raise ValueError(f"parameter {name} must be a finite number, not {values[name]!r}")
     path = Path(path)
-    path.write_text("".join(f"{name} {float(values[name]):.12g}\n" for name in NAMES))
+    if any("\n" in note for note in notes):
+        raise ValueError("a note must be one line")
+    path.write_text("".join(f"# {note}\n" for note in notes)
+                    + "".join(f"{name} {float(values[name]):.12g}\n" for name in NAMES))
     return path
+
+
+def read_notes(path):
+    return [line[1:].strip() for line in Path(path).read_text().splitlines() if line.startswith("#")]
 
 
 def read_parameters(path):
@@ -83,10 +94,29 @@ def read_parameters(path):
     return values
 
 
-def model_opamp(opamp):
-    if opamp.lag == 0 and opamp.lead > 0:
-        opamp = replace(opamp, lag=opamp.lead / LEAD_TO_LAG)
-    return replace(opamp, delay=0.0)
+def bench_margin(opamp, beta, frequencies=MARGIN_FREQUENCIES):
+    return margin(frequencies, opamp.response(2j * math.pi * frequencies) * beta)[0]
+
+
+def model_opamps(opamps, design, conditions=loopfilter.Conditions()):
+    found = {}
+    for stage in STAGES:
+        fitted = getattr(opamps, stage)
+        if fitted.lead == 0 or fitted.lag > 0:
+            found[stage] = fitted
+            continue
+        beta = loopfilter.bench(design, opamps, conditions, stage, MARGIN_FREQUENCIES).beta
+        target = bench_margin(fitted, beta)
+        lagged = replace(fitted, lag=max(fitted.lead / LEAD_TO_LAG, MINIMUM_LAG))
+
+        def excess(delay):
+            return bench_margin(replace(lagged, delay=delay), beta) - target
+
+        if excess(0.0) < 0:
+            raise ValueError(f"{stage}: the model's lag alone leaves a margin of {excess(0.0) + target:.2f} degrees, "
+                             f"below the bench's {target:.2f}")
+        found[stage] = replace(lagged, delay=optimize.brentq(excess, 0.0, 4 * fitted.delay + 1e-9, xtol=1e-14))
+    return loopfilter.Opamps(**found)
 
 
 def script_parameters(design, opamps=None, conditions=loopfilter.Conditions(), noise_density=0.0, offsets=None,
@@ -111,18 +141,23 @@ def script_parameters(design, opamps=None, conditions=loopfilter.Conditions(), n
                    for name in names) * copies
 
     wires = loopfilter.wire_loads() if parasitics else {}
-    stages = {stage: model_opamp(loopfilter.at_conditions(getattr(opamps, stage), conditions)) for stage in STAGES}
+    model = model_opamps(opamps, design, conditions)
+    stages = {stage: loopfilter.at_conditions(getattr(model, stage), conditions) for stage in STAGES}
     grounds = {"cg1": ("int1", ends("rin") + ends("ru", copies=ELEMENTS), "int1.vgp"),
                "cg2": ("int2", ends("r2"), "int2.vgp"),
                "cg3": ("summer", ends("rff1", "rff2", "rf"), "sum.vsp")}
     for name, (stage, resistor_ends, node) in grounds.items():
         values[name] = stages[stage].input_capacitance + resistor_ends + wires[node] if parasitics else 0.0
     for stage, opamp in stages.items():
-        values |= {f"{stage}_gain_db": opamp.gain_db, f"{stage}_gbw": opamp.gbw,
-                   f"{stage}_lead": opamp.lead, f"{stage}_lag": opamp.lag}
+        values |= opamp_values(stage, opamp)
     trips = loopfilter.thresholds() + (0.0 if offsets is None else np.asarray(offsets, dtype=float))
     values |= {f"threshold{k + 1}": float(trip) for k, trip in enumerate(trips)}
     return values
+
+
+def opamp_values(stage, opamp):
+    return {f"{stage}_gain_db": opamp.gain_db, f"{stage}_gbw": opamp.gbw, f"{stage}_lead": opamp.lead,
+            f"{stage}_lag": opamp.lag, f"{stage}_delay": opamp.delay}
 
 
 def ideal_opamps(gain_db=120.0, gbw=1e9):

@@ -85,3 +85,39 @@ def test_row_judgements_pass_and_others_fail():
     assert not blocks.ERRORS.search(blocks.ROW_JUDGEMENTS.sub("", log))
     for line in ("Error: integrator1 output off balance\n", "Error: no such vector v(x)\n", "doAnalyses: TRAN:  Timestep too small\n"):
         assert blocks.ERRORS.search(blocks.ROW_JUDGEMENTS.sub("", log + line))
+
+
+HEADER = """.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=1 reltol=1e-4
+.temp -40
+"""
+
+
+def test_the_mismatch_header_swaps_each_corner_library_and_the_seed(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    text = blocks.mismatch_header(tmp_path / "header.spice", 12, tmp_path / "seeded.spice").read_text()
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch\n" in text
+    assert ".lib /kit/models/cornerRES.lib res_wcs_mismatch\n" in text
+    assert ".lib /kit/models/cornerHBT.lib hbt_wcs_mismatch\n" in text
+    assert ".lib /kit/models/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=12 reltol=1e-4\n" in text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith(".lib")), "corner libraries"),
+    (lambda text: text.replace(".option seed=1 ", ".option "), "0 seed options"),
+])
+def test_a_header_that_cannot_draw_mismatch_fails(tmp_path, edit, message):
+    (tmp_path / "header.spice").write_text(edit(HEADER))
+    with pytest.raises(MeasurementError, match=message):
+        blocks.mismatch_header(tmp_path / "header.spice", 3, tmp_path / "seeded.spice")
+
+
+def test_each_base_seed_draws_its_own_elements_and_quantizer():
+    assert blocks.seeds(1) == {"dac": (1, 2, 3, 4, 5, 6, 7), "quantizer": 8}
+    assert blocks.seeds(2) == {"dac": (9, 10, 11, 12, 13, 14, 15), "quantizer": 16}

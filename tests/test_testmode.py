@@ -92,3 +92,10 @@ def test_histograms_split_the_record_into_windows():
     assert [list(h) for h in found] == [[0, 0, 0, 4, 0, 0, 0, 0], [0, 0, 0, 0, 4, 0, 0, 0], [0, 0, 0, 0, 0, 4, 0, 0]]
     with pytest.raises(ValueError):
         testmode.histograms(codes, windows=4, window=4)
+
+
+def test_the_units_must_name_their_element_runs():
+    note = "ru1 to ru7: one seeded DAC element run each with the kit's mismatch, seeds 1 2 3 4 5 6 7"
+    assert testmode.element_notes(["threshold1 to threshold7: seed 8", note]) == note
+    with pytest.raises(ValueError, match="seeded DAC element runs"):
+        testmode.element_notes(["threshold1 to threshold7: seed 8"])

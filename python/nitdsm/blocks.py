@@ -28,6 +28,12 @@ READ_AFTER_EDGE = 0.5e-9 + 162.8e-9
 SEL_EDGE = 150e-12
 SEL_STEP_TIME = 20e-9
 
+# The kit's mismatch sections of each corner library. The DAC elements and the quantizer are
+# drawn with seeds of their own, and one quantizer draw serves both staircase decks.
+MISMATCH_LIBRARY = re.compile(r"^(\.lib\s+\S*/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(?:_mismatch)?[ \t]*$",
+                              re.M | re.I)
+SEED_OPTION = re.compile(r"^(\.option\s+seed=)(\d+)\b", re.M | re.I)
+
 DEVICE_RESISTORS = ("rin", "ru", "r2", "rff1", "rff2", "rf")
 DEVICE_CAPACITORS = ("c1", "c2", "cx", "cvg")
 TEST_FREQUENCY = 1e6
@@ -72,6 +78,26 @@ def deck(title, header, netlist, body, includes=()):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     return "\n".join(lines) + "\n" + body + "\n.end\n"
+
+
+def seeds(base=1):
+    # seven DAC elements and one quantizer for each base seed, with no seed shared between bases
+    first = (loopfilter.DAC_ELEMENTS + 1) * (base - 1) + 1
+    return {"dac": tuple(range(first, first + loopfilter.DAC_ELEMENTS)), "quantizer": first + loopfilter.DAC_ELEMENTS}
+
+
+def mismatch_header(header, seed, path):
+    text = Path(header).read_text()
+    text, libraries = MISMATCH_LIBRARY.subn(lambda match: f"{match[1]}{match[2]}_mismatch", text)
+    if libraries == 0:
+        raise MeasurementError(f"{header} loads none of the kit's corner libraries, so no mismatch can be drawn")
+    text, options = SEED_OPTION.subn(lambda match: f"{match[1]}{seed}", text)
+    if options != 1:
+        raise MeasurementError(f"{header} holds {options} seed options, not one")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 # loop resistors and capacitors
@@ -150,6 +176,42 @@ def run_dac(header, netlist, folder):
     # a selected element drives +REFERENCE differentially, an unselected one -REFERENCE
     unit = REFERENCE * 2 / (found["on_diff"] + found["off_diff"])
     return {"unit": unit, "driver_delay": driver, "line_delay": line}
+
+
+def element_deck(header, netlist):
+    body = [
+        "vsupply vdd 0 {vdd}",
+        "vrefp vrefp 0 0.7",
+        "vrefn vrefn 0 0.1",
+        "vselect select 0 {vdd}",
+        "xelement select vrefp vrefn elementp elementm vdd 0 dac_switch",
+    ]
+    for side in ("p", "m"):
+        body += ru_chain(f"element{side}", f"element{side}", f"element{side}g")
+        body.append(f"velement{side}g element{side}g 0 {VIRTUAL_GROUND}")
+    # the element keeps its draw across alter, so both states are read on the same resistors
+    body += [
+        ".control",
+        "op",
+        "let on_diff = i(velementpg) - i(velementmg)",
+        "print on_diff",
+        "alter vselect dc = 0",
+        "op",
+        "let off_diff = i(velementmg) - i(velementpg)",
+        "print off_diff",
+        ".endc",
+    ]
+    return deck("one DAC element with the kit's mismatch: on currents both ways", header, netlist, "\n".join(body),
+                ["spice/loop_values.spice"])
+
+
+def run_element(header, netlist, folder, seed):
+    seeded = mismatch_header(header, seed, Path(folder) / "header.spice")
+    log = run_deck(element_deck(seeded, netlist), folder)
+    found = figures(log, ("on_diff", "off_diff"))
+    if min(found.values()) <= 0:
+        raise MeasurementError(f"DAC element of seed {seed} drives no current toward its reference: {found}")
+    return REFERENCE * 2 / (found["on_diff"] + found["off_diff"])
 
 
 # quantizer trip points
@@ -270,17 +332,24 @@ def end_capacitance(name, total):
     return loopfilter.segment_capacitance(total, segments) / 2
 
 
-def corner_parameters(header, netlist, folder, corner):
+def corner_parameters(header, netlist, folder, corner, base_seed=1):
     folder = Path(folder)
+    drawn = seeds(base_seed)
+    quantizer_header = mismatch_header(header, drawn["quantizer"], folder / "quantizer_header.spice")
     # every block run has its own folder and ngspice process, so they run side by side
     with ThreadPoolExecutor(4 + len(QUANTIZER_PARTS)) as pool:
-        quantizer = [pool.submit(run_quantizer_part, header, netlist, folder / f"quantizer{index}", comparators)
+        quantizer = [pool.submit(run_quantizer_part, quantizer_header, netlist, folder / f"quantizer{index}", comparators)
                      for index, comparators in enumerate(QUANTIZER_PARTS, 1)]
         devices = pool.submit(run_devices, header, netlist, folder / "devices")
         dac = pool.submit(run_dac, header, netlist, folder / "dac")
         density = pool.submit(run_noise, header, netlist, folder / "noise")
         loops = pool.submit(run_loop_benches, header, netlist, folder / "loops")
+        elements = [pool.submit(run_element, header, netlist, folder / f"element{k}", seed)
+                    for k, seed in enumerate(drawn["dac"], 1)]
     devices, dac, density, loops = devices.result(), dac.result(), density.result(), loops.result()
+    units = [element.result() for element in elements]
+    if len(set(units)) < len(units):
+        raise MeasurementError(f"the seeded DAC element runs gave equal units {units}, so the kit's mismatch did not act")
     trips = [trip for part in quantizer for trip in part.result()]
     # The opamps are fitted against the passives as the kit gives them at this corner, so the
     # fit takes no RC scale of its own.
@@ -296,7 +365,7 @@ def corner_parameters(header, netlist, folder, corner):
         "cg1": opamps.int1.input_capacitance + wires["int1.vgp"] + end_capacitance("rin", devices["rin"])
         + loopfilter.DAC_ELEMENTS * end_capacitance("ru", devices["ru"]),
     }
-    parameters |= {f"ru{k}": dac["unit"] for k in range(1, loopfilter.DAC_ELEMENTS + 1)}
+    parameters |= {f"ru{k}": unit for k, unit in enumerate(units, 1)}
     parameters |= {
         "driver_delay": dac["driver_delay"],
         "line_delay": dac["line_delay"],
@@ -311,11 +380,17 @@ def corner_parameters(header, netlist, folder, corner):
         "cg3": opamps.summer.input_capacitance + wires["sum.vsp"] + end_capacitance("rff1", devices["rff1"])
         + end_capacitance("rff2", devices["rff2"]) + end_capacitance("rf", devices["rf"]),
     }
+    model = model_run.model_opamps(opamps, measured, loopfilter.Conditions(rc=1.0))
     for stage in loopfilter.STAGES:
-        opamp = model_run.model_opamp(getattr(opamps, stage))
-        parameters |= {f"{stage}_gain_db": opamp.gain_db, f"{stage}_gbw": opamp.gbw,
-                       f"{stage}_lead": opamp.lead, f"{stage}_lag": opamp.lag}
+        parameters |= model_run.opamp_values(stage, getattr(model, stage))
     parameters |= {f"threshold{k}": trip for k, trip in enumerate(trips, 1)}
     parameters["noise_density"] = density
-    return parameters
+    return parameters, drawn
+
+
+def seed_notes(drawn):
+    dac = drawn["dac"]
+    return [f"ru1 to ru{len(dac)}: one seeded DAC element run each with the kit's mismatch, seeds "
+            + " ".join(map(str, dac)),
+            f"threshold1 to threshold7: quantizer staircase with the kit's mismatch, seed {drawn['quantizer']}"]
 

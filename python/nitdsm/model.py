@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -37,12 +38,13 @@ def main():
     corner = required("SIGNOFF_CORNER")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     try:
-        values = blocks.corner_parameters(required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), folder / "blocks",
-                                          corner)
+        values, drawn = blocks.corner_parameters(required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"),
+                                                 folder / "blocks", corner, seed)
     except (MeasurementError, ValueError) as error:
         raise SystemExit(f"model: block runs at {corner}: {error}") from None
-    parameters = model_run.write_parameters(folder / "parameters.txt", values)
-    noiseless = model_run.write_parameters(folder / "parameters_noiseless.txt", values | {"noise_density": 0.0})
+    notes = blocks.seed_notes(drawn)
+    parameters = model_run.write_parameters(folder / "parameters.txt", values, notes)
+    noiseless = model_run.write_parameters(folder / "parameters_noiseless.txt", values | {"noise_density": 0.0}, notes)
 
     cpu = 0.0
     sndr = {}
@@ -55,6 +57,8 @@ def main():
     except (model_run.ModelError, ValueError) as error:
         raise SystemExit(f"model: {error}") from None
 
+    for note in notes:
+        print(f"parameter file: {note}")
     for name, value in values.items():
         print(f"parameter {name} {value:.6g}")
     for level in LEVELS_DBFS:
@@ -66,6 +70,9 @@ def main():
     print(f"dr_db = {sndr[DR_LEVEL_DBFS] - DR_LEVEL_DBFS:.3f}")
     print(f"sqnr_m2dbfs_db = {sqnr:.3f}")
     print(f"model_cpu_s = {cpu:.1f}")
+    # the block runs' and the model's processes, and this one
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 
 
 if __name__ == "__main__":

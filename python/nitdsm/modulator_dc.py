@@ -115,8 +115,9 @@ def report_effort(log, time, release):
 def model_reference(header, netlist, folder, corner, vin_fs, seed):
     # ngspice's transient is noiseless, so the model runs without its noise source here
     folder.mkdir(parents=True, exist_ok=True)
-    values = blocks.corner_parameters(header, netlist, folder / "blocks", corner)
-    parameters = model_run.write_parameters(folder / "parameters.txt", values | {"noise_density": 0.0})
+    values, drawn = blocks.corner_parameters(header, netlist, folder / "blocks", corner, seed)
+    parameters = model_run.write_parameters(folder / "parameters.txt", values | {"noise_density": 0.0},
+                                            blocks.seed_notes(drawn))
     run = model_run.run(parameters, LAST_CLOCK, dc=vin_fs, seed=seed, folder=folder)
     first, last = measure.WINDOW
     window = run.codes[first - 1:last]

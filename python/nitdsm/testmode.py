@@ -10,8 +10,6 @@ ELEMENTS = model_run.ELEMENTS
 CODES = ELEMENTS + 1
 WINDOW = 2**17
 LEVELS = (0.25, -0.25)
-SPREAD = 0.0003
-UNIT_SEED = 1
 SEED = 1
 SETTLING_CLOCKS = 4096
 RESET_CLOCKS = model_run.RESET_CLOCKS
@@ -57,9 +55,11 @@ def histograms(codes, windows=ELEMENTS, window=WINDOW):
 
 # the model run
 
-def seeded_units(values, spread=SPREAD, seed=UNIT_SEED):
-    factors = 1 + spread * np.random.default_rng(seed).standard_normal(ELEMENTS)
-    return values | {f"ru{k}": values[f"ru{k}"] * factor for k, factor in enumerate(factors, 1)}
+def element_notes(notes):
+    found = [note for note in notes if note.startswith("ru1 to ru")]
+    if len(found) != 1:
+        raise ValueError("the parameter file does not say which seeded DAC element runs gave its units")
+    return found[0]
 
 
 def true_weights(values):
@@ -78,7 +78,7 @@ def relative(weights):
     return np.asarray(weights) / np.mean(weights)
 
 
-def report(values, found, windows, cpu, parameters, path):
+def report(values, found, windows, cpu, parameters, elements, path):
     true = relative(true_weights(values))
     recovered = relative(found[0])
     errors = 100 * (recovered - true) / true
@@ -96,8 +96,9 @@ def report(values, found, windows, cpu, parameters, path):
         f"The figures come from the real-number model of the loop and logic with the {CORNER} parameter file "
         f"{parameters}, "
         f"made by the block runs of the model bench (make model-parameters). They were made with ``{COMMAND}``. "
-        f"Each of the seven DAC units ru1 to ru7 of that file was scaled by 1 + {SPREAD:g} g, where g is a "
-        f"Gaussian number drawn by numpy's default generator with seed {UNIT_SEED}. "
+        f"The seven DAC units ru1 to ru7 of that file are those of seven element runs of the DAC on the schematic "
+        f"with the kit's mismatch (python/nitdsm/blocks.py, run_element, in the folders blocks/element1 to "
+        f"blocks/element7 of the model bench's run at the {CORNER} corner). The file says: {elements}. "
         f"The model ran at each of two DC inputs, {LEVELS[0]:+g} and {LEVELS[1]:+g} of full scale, "
         f"with the first integrator's noise of the file drawn with seed {SEED} and {model_run.SUBSTEPS} steps a clock. "
         f"After {RESET_CLOCKS} clocks in reset and {SETTLING_CLOCKS} clocks of normal operation, test_mode rose "
@@ -106,7 +107,7 @@ def report(values, found, windows, cpu, parameters, path):
         f"The two runs took {cpu:.0f} CPU seconds of the model. Each run was build/model/nitdsm_model with "
         f"+clocks={SETTLING_CLOCKS + ELEMENTS * WINDOW} +reset_clocks={RESET_CLOCKS} "
         f"+substeps={model_run.SUBSTEPS} +seed={SEED} +dc={LEVELS[0]:g} or +dc={LEVELS[1]:g} "
-        f"+test_mode=1 +test_mode_clock={RESET_CLOCKS + SETTLING_CLOCKS} and the seeded parameter file, "
+        f"+test_mode=1 +test_mode_clock={RESET_CLOCKS + SETTLING_CLOCKS} and that parameter file, "
         f"and the codes after the first {SETTLING_CLOCKS} were split into the seven windows.\n\n",
         "The code histogram of each window gives its mean DAC output, a known combination of the seven unit "
         "weights, which equals the input. The fourteen equations, with one offset common to both levels, were "
@@ -139,12 +140,14 @@ def main(arguments=None):
     try:
         if not options.parameters.is_file():
             raise model_run.ModelError(f"no parameter file {options.parameters}; run make model-parameters")
-        values = seeded_units(model_run.read_parameters(options.parameters))
-        seeded = model_run.write_parameters(options.scratch / "units.txt", values)
+        values = model_run.read_parameters(options.parameters)
+        elements = element_notes(model_run.read_notes(options.parameters))
+        if len({values[f"ru{k}"] for k in range(1, ELEMENTS + 1)}) < ELEMENTS:
+            raise ValueError(f"{options.parameters} does not hold seven distinct DAC units")
         windows = []
         cpu = 0.0
         for level in LEVELS:
-            found, seconds = run_level(seeded, level)
+            found, seconds = run_level(options.parameters, level)
             cpu += seconds
             windows += [(level, pointer, histogram) for pointer, histogram in enumerate(found)]
             print(f"level {level:+g}: mean codes "
@@ -158,7 +161,7 @@ def main(arguments=None):
         shown = options.parameters.resolve().relative_to(model_run.ROOT)
     except ValueError:
         shown = options.parameters
-    passed, errors = report(values, solution, windows, cpu, shown, options.report)
+    passed, errors = report(values, solution, windows, cpu, shown, elements, options.report)
     print("errors (%): " + " ".join(f"{error:+.5f}" for error in errors))
     print(f"{'pass' if passed else 'miss'}: largest error {np.max(np.abs(errors)):.5f}% against {BOUND_PCT}%; "
           f"wrote {options.report}")

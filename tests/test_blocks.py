@@ -35,6 +35,17 @@ def test_trip_points_in_parts():
         assert abs(got - wanted) <= blocks.TRIP_STEP / 2
 
 
+def test_the_idle_clocks_are_not_read_as_a_trip():
+    # comparator 4 trips just above 0 V, and an idle clock at 0 V after start-up decided high
+    levels = blocks.trip_levels()
+    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    trips[3] = 3e-3
+    log = staircase_log(trips, levels).replace("bits 0 1.2 1.2 1.2 1e-07", "bits 0 1.2 1.2 1.2 1.2")
+    assert "bits 0 1.2 1.2 1.2 1.2 " in log
+    found = blocks.trip_points(log, levels)
+    assert abs(found[3] - trips[3]) <= blocks.TRIP_STEP / 2
+
+
 def test_trip_points_keep_comparator_order():
     # a comparator that trips where its neighbour should is not read as that neighbour
     levels = blocks.trip_levels()

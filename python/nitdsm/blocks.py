@@ -285,7 +285,8 @@ def trip_points(log, levels, comparators=range(7)):
     trips = []
     for k in comparators:
         nominal = TRIP_CENTRE * loopfilter.thresholds()[k]
-        order = sorted(range(len(levels)), key=lambda m: levels[m])
+        # the idle clocks at the start only settle the quantizer, and their level can lie on a trip point
+        order = sorted(range(IDLE_CLOCKS, len(levels)), key=lambda m: levels[m])
         states = [bits[m][k] for m in order]
         first_high = states.index(True) if True in states else None
         if first_high is None or first_high == 0 or not all(states[first_high:]) or any(states[:first_high]):

@@ -132,3 +132,10 @@ def test_a_header_that_cannot_draw_mismatch_fails(tmp_path, edit, message):
 def test_each_base_seed_draws_its_own_elements_and_quantizer():
     assert blocks.seeds(1) == {"dac": (1, 2, 3, 4, 5, 6, 7), "quantizer": 8}
     assert blocks.seeds(2) == {"dac": (9, 10, 11, 12, 13, 14, 15), "quantizer": 16}
+
+
+def test_the_notes_name_the_seeds_or_say_there_was_no_mismatch():
+    assert blocks.seed_notes(blocks.seeds(1)) == [
+        "ru1 to ru7: one seeded DAC element run each with the kit's mismatch, seeds 1 2 3 4 5 6 7",
+        "threshold1 to threshold7: quantizer staircase with the kit's mismatch, seed 8"]
+    assert "no mismatch" in blocks.seed_notes(None)[0]

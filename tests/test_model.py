@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nitdsm import loopfilter, model_run, spectrum
+from nitdsm import loopfilter, measure, model_run, modulator_dc, spectrum
 from nitdsm.model_run import ModelError
 
 
@@ -274,3 +274,17 @@ def test_a_damaged_code_file_fails(tmp_path):
     path.write_text("3 0.1\n4 nan\n5 0.2\n")
     with pytest.raises(ModelError):
         model_run.read_codes(path, 3, with_y=True)
+
+
+@pytest.mark.parametrize("corner", ["typical", "fast"])
+def test_a_loop_with_cx_open_leaves_the_spread_bound(design, corner):
+    conditions = loopfilter.Conditions(rc=loopfilter.corner_rc(corner))
+    values = model_run.script_parameters(design, loopfilter.measured_opamps(corner), conditions)
+    first, last = measure.WINDOW
+    spread = {}
+    for label, cx in (("designed", values["cx"]), ("cx open", 1e-18)):
+        codes = model_run.run_values(values | {"cx": cx}, last, dc=0.5).codes
+        spread[label] = float(np.std(codes[first - 1:last]))
+    difference = measure.spread_difference(spread["cx open"], spread["designed"])
+    print(f"{corner}: spread {spread['designed']:.3f}, with cx open {spread['cx open']:.3f}, {100 * difference:.0f}%")
+    assert difference > modulator_dc.SPREAD_BOUND

@@ -333,10 +333,13 @@ def end_capacitance(name, total):
     return loopfilter.segment_capacitance(total, segments) / 2
 
 
-def corner_parameters(header, netlist, folder, corner, base_seed=1):
+def corner_parameters(header, netlist, folder, corner, base_seed=1, mismatch=True):
+    # Without mismatch every DAC unit is the nominal element's and the staircase runs on the
+    # nominal quantizer, as the transistor runs of the modulator have them.
     folder = Path(folder)
-    drawn = seeds(base_seed)
-    quantizer_header = mismatch_header(header, drawn["quantizer"], folder / "quantizer_header.spice")
+    drawn = seeds(base_seed) if mismatch else None
+    quantizer_header = (mismatch_header(header, drawn["quantizer"], folder / "quantizer_header.spice") if mismatch
+                        else header)
     # every block run has its own folder and ngspice process, so they run side by side
     with ThreadPoolExecutor(4 + len(QUANTIZER_PARTS)) as pool:
         quantizer = [pool.submit(run_quantizer_part, quantizer_header, netlist, folder / f"quantizer{index}", comparators)
@@ -346,10 +349,10 @@ def corner_parameters(header, netlist, folder, corner, base_seed=1):
         density = pool.submit(run_noise, header, netlist, folder / "noise")
         loops = pool.submit(run_loop_benches, header, netlist, folder / "loops")
         elements = [pool.submit(run_element, header, netlist, folder / f"element{k}", seed)
-                    for k, seed in enumerate(drawn["dac"], 1)]
+                    for k, seed in enumerate(drawn["dac"] if mismatch else (), 1)]
     devices, dac, density, loops = devices.result(), dac.result(), density.result(), loops.result()
-    units = [element.result() for element in elements]
-    if len(set(units)) < len(units):
+    units = [element.result() for element in elements] or [dac["unit"]] * loopfilter.DAC_ELEMENTS
+    if mismatch and len(set(units)) < len(units):
         raise MeasurementError(f"the seeded DAC element runs gave equal units {units}, so the kit's mismatch did not act")
     trips = [trip for part in quantizer for trip in part.result()]
     # The opamps are fitted against the passives as the kit gives them at this corner, so the
@@ -390,6 +393,8 @@ def corner_parameters(header, netlist, folder, corner, base_seed=1):
 
 
 def seed_notes(drawn):
+    if drawn is None:
+        return ["ru1 to ru7 and threshold1 to threshold7: nominal DAC element and quantizer, no mismatch"]
     dac = drawn["dac"]
     return [f"ru1 to ru{len(dac)}: one seeded DAC element run each with the kit's mismatch, seeds "
             + " ".join(map(str, dac)),

@@ -20,6 +20,9 @@ SUPPLY_RAMP = 5e-6
 RESET_RELEASE = 12e-6
 FIRST_EDGE = 100e-9
 CLOCK_EDGE = 1e-9
+# The transistors' code spread may differ from the model's at the same corner by this share of the
+# model's. The corners' own differences came to 0.5% (typical) and 20% (fast), and a loop with Cx
+# open spreads four to six times as wide in the model.
 SPREAD_BOUND = 0.3
 PHASE_BIN = 10e-9
 
@@ -113,9 +116,10 @@ def report_effort(log, time, release):
 
 
 def model_reference(header, netlist, folder, corner, vin_fs, seed):
-    # ngspice's transient is noiseless, so the model runs without its noise source here
+    # ngspice's transient is noiseless and its devices carry no mismatch, so the model runs without
+    # its noise source and with the nominal DAC element and quantizer here
     folder.mkdir(parents=True, exist_ok=True)
-    values, drawn = blocks.corner_parameters(header, netlist, folder / "blocks", corner, seed)
+    values, drawn = blocks.corner_parameters(header, netlist, folder / "blocks", corner, mismatch=False)
     parameters = model_run.write_parameters(folder / "parameters.txt", values | {"noise_density": 0.0},
                                             blocks.seed_notes(drawn))
     run = model_run.run(parameters, LAST_CLOCK, dc=vin_fs, seed=seed, folder=folder)
@@ -172,13 +176,16 @@ def main():
     print(f"model_mean_code = {model_mean:.6f}")
     print(f"model_error_pct = {measure.code_error_pct(model_mean, vin_fs) - measure.code_error_pct(mean, vin_fs):.4f}")
     print(f"model_spread = {model_spread:.4f}")
+    difference = measure.spread_difference(spread, model_spread)
+    print(f"spread_difference_pct = {100 * difference:.2f}")
     print(f"supply_ua = {supply * 1e6:.3f}")
     print(f"cpu_s = {finished.ru_utime + finished.ru_stime - reference_done.ru_utime - reference_done.ru_stime:.1f}")
     print(f"model_cpu_s = {reference_done.ru_utime + reference_done.ru_stime - started.ru_utime - started.ru_stime:.1f}")
     report_effort(log, time, release)
-    if abs(spread - model_spread) > SPREAD_BOUND:
+    if difference > SPREAD_BOUND:
         raise SystemExit(f"modulator_dc: code spread {spread:.3f} differs from the model's {model_spread:.3f} "
-                         f"by more than {SPREAD_BOUND}, so the loop is not the designed one")
+                         f"by {100 * difference:.1f}% of it, more than {100 * SPREAD_BOUND:g}%, so the loop is not "
+                         "the designed one")
 
 
 if __name__ == "__main__":

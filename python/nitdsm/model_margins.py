@@ -74,8 +74,8 @@ def response(opamp, frequencies, binary=RESPONSE):
         for frequency in frequencies:
             settings = {"output": output, "gain_db": opamp["gain_db"], "gbw": opamp["gbw"], "lead": opamp["lead"],
                         "lag": opamp["lag"], "delay": opamp["delay"], "frequency": frequency}
-            done = subprocess.run([str(binary), *(f"+{name}={value!r}" if isinstance(value, float) else
-                                                  f"+{name}={value}" for name, value in settings.items()),
+            done = subprocess.run([str(binary), f"+output={output}",
+                                   *(f"+{name}={float(value)!r}" for name, value in settings.items() if name != "output"),
                                    "+verilator+quiet"], capture_output=True, text=True)
             if done.returncode:
                 raise model_run.ModelError(f"{Path(binary).name} exited with {done.returncode}: "

@@ -94,7 +94,7 @@ Findings
      - serious against the test mode
      - 1,024-clock windows cannot resolve 0.03% unit mismatch.
      - Windows of 2^17 clocks, a parameter of the logic, and a histogram of the code in each window.
-     - logic_bench runs a copy of the logic with a window of 2^3 clocks beside one at 2^17, and checks every window boundary against its reference. ``make test-mode`` runs the model in test mode at the default window with seeded unit values of 0.03% spread and recovers every unit within 0.003% (doc/test_mode.rst).
+     - logic_bench runs a copy of the logic with a window of 2^3 clocks beside one at 2^17, and checks every window boundary against its reference. ``make test-mode`` runs the model in test mode at the default window with the units of the seeded DAC element runs of the typical corner (DR28) and recovers every unit within 0.003% (doc/test_mode.rst).
    * - DR17
      - serious
      - While L is low, X, Y and the latch tails connect only to capacitors and off devices, so 7 of 30 seeded comparator runs at the slow corner failed the operating point and stopped.
@@ -119,7 +119,7 @@ Findings
      - moderate
      - The code-spread reference of modulator_dc took the typical opamps and RC at every corner.
      - modulator_dc runs the model with the block runs of its own corner, whose opamp figures, resistors and capacitors are that corner's.
-     - modulator_dc at every corner prints model_spread from that corner and fails when the transistors' spread is more than 0.3 codes from it. The run with Cx open at each corner was not made.
+     - modulator_dc at every corner prints model_spread from that corner and fails when the transistors' spread differs from it by more than 30% of it (DR27). The run with Cx open at each corner was not made on transistors.
    * - DR22
      - moderate
      - summer_loop loaded y with 7 x 150 fF per side, six to ten times the real comparator input.
@@ -135,11 +135,21 @@ Findings
      - Holding X and Y while the plates track y inverts the decision, adds hysteresis on shared taps and loads vmid and y.
      - Not taken. DR17 keeps the present order, in which the plates float from the sample and X and Y are reset while the plates sit on the taps.
      - comparator_offset judges hysteresis at the middle tap. A shared-tap hysteresis run was not made.
+   * - DR27
+     - serious
+     - The model's opamps dropped the delay fitted to each loop bench and put a lag at five times the frequency of a lead, so the model's loops were faster than the transistors'. Read by the opamp response bench of the model on the typical case of tests/cases, that model gave margins of 76.5, 114.6 and 70.2 degrees against the benches' 69.6, 79.5 and 67.8 (int1, int2, summer).
+     - Each model opamp carries its fitted delay as a first-order all-pass state (model/nitdsm_opamp.sv). A lead gets a lag at twenty times its frequency, no shorter than 1.25 ns, and the delay is then fitted again so that the bench's margin holds (model_opamps in python/nitdsm/model_run.py). The spread check of modulator_dc compares with the model at the same corner within 30% of the model's spread.
+     - tests/test_model_margins.py holds the margin of each model opamp within 3 degrees of its loop bench at typical, slow and fast, from the cases that python/nitdsm/model_margins.py wrote from the model bench runs, and fails with the delay doubled (tests/faults/opamp_delay.patch). tests/test_measure.py checks the relative spread difference. In hand runs of the model on the fast parameter file of make model-parameters (seeded units and trip points, no noise) the code spread at +FS/2 is 0.486 with the delays and 0.453 without them, against the transistors' 0.604 that the README gives, so the delays do not account for that difference.
+   * - DR28
+     - serious against the specification
+     - blocks.py copied one nominal DAC element into all seven units and took the trip points from a staircase with no mismatch, so element mismatch and comparator offsets never reached sndr_peak, and the test-mode recovery used an invented spread.
+     - The model bench runs seven DAC elements, each with the kit's mismatch sections and a seed of its own, and the quantizer staircase with the mismatch sections and one more seed. The parameter file names the seeds, and ``make test-mode`` recovers those units. The model reference of modulator_dc keeps the nominal element and quantizer, because its transistor run has no mismatch.
+     - The parameter files of the model bench at typical, slow and fast (make model-parameters) hold seven distinct units and seven trip points, and sndr_peak comes from them (doc/sweep.rst). tests/test_blocks.py checks the mismatch header and the seeds, and doc/test_mode.rst names the element runs whose units it recovers.
    * - R1
      - serious
      - With Cx open the loop oscillates, and a bounded oscillation still averages to the right mean code, so mean_code and model_agreement pass.
      - modulator_dc also computes the spread (standard deviation) of the code over the same 256 clocks and fails when it differs from the behavioural loop's by more than 0.3 codes.
-     - modulator_dc prints code_spread and model_spread, the real-number model's spread at the same corner, and fails beyond 0.3 codes.
+     - modulator_dc prints code_spread and model_spread, the real-number model's spread at the same corner, and fails when they differ by more than 30% of the model's spread. In tests/test_model.py the model with Cx open spreads 324% (typical) and 282% (fast) wider than the designed loop.
    * - R2
      - serious
      - The model would take opamp figures from the corner runs but keep the loop's RC values, driver delay and line delay nominal, so the 78 dB row would never see the RC spread.

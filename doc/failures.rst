@@ -351,3 +351,23 @@ Planted layout fault stopped in its build
 -----------------------------------------
 
 The first build of the merged netlist was part of ``make layout``, which is also the build of the planted layout fault of signoff/integrator1.toml. ``signoff extract`` refuses a layout that does not match its schematic, so the fault's build failed, and signoff counts a failed build as no catch. The merged netlist is now the target ``make extracted``, which ``make all`` builds and the layout fault's build does not, and the fault is caught by LVS again.
+
+Model loops faster than the transistors
+---------------------------------------
+
+The model's opamp had no delay term, and a lead got a lag at five times its frequency, so every model loop had more margin than its bench (DR27). Read by the model's opamp response bench on the typical case of tests/cases, the margins were 76.5, 114.6 and 70.2 degrees against the benches' 69.6, 79.5 and 67.8 (int1, int2, summer). Each model opamp now carries its fitted delay as an all-pass state.
+
+No delay left beside a lag at five times the lead
+-------------------------------------------------
+
+With the lag kept at five times the lead's frequency, the summer's loop with the script's bench figures at the slow corner (loopfilter.MEASURED) had 1.3 degrees less margin than its bench with no delay at all, so no delay could be fitted. The lag now sits at twenty times the lead's frequency, no shorter than 1.25 ns so that RK4 stays stable at 128 steps a clock, and the delay is fitted again beside it.
+
+Middle trip point on the idle level
+-----------------------------------
+
+The first model bench at the slow corner with the quantizer drawn with mismatch stopped with "comparator 4 does not trip once inside its window". That comparator's trip point lay between 0 and +6 mV, and the two idle clocks at the start of the staircase, at 0 V, decided high where the same level inside the window decided low. The idle clocks only settle the quantizer after start-up, and the staircase no longer reads them as a trip.
+
+Seeded units and trip points cost SQNR
+--------------------------------------
+
+With the DAC units and trip points of the seeded runs, the model bench at the typical corner gave an SQNR of 85.6 dB at -2 dBFS (model_sqnr, at least 86 dB), where the model with the nominal element and staircase and no opamp delays had given 87.4 dB (signoff/pending). Hand runs of the model on that parameter file without noise gave 85.4 dB with seven equal units and 87.3 dB with equal units and the trip points at 0.95 of the nominal thresholds, so the comparators' drawn offsets take about 1.9 dB. At the slow corner the bench gave 83.6 dB, and the same hand runs gave 85.2 dB with equal units, so there the drawn unit mismatch takes about 1.6 dB. The trip points are read on a 6 mV staircase, so each carries up to 3 mV of the staircase's own step. Not mended.

@@ -3,6 +3,7 @@
 module logic_bench;
 
   localparam int ELEMENTS = 7;
+  localparam int RESET_ELEMENTS = 4;
   localparam int SHORT_LOG2 = 3;
   localparam int PRODUCT_LOG2 = 17;
   localparam int RANDOM_CLOCKS = 60000;
@@ -127,10 +128,12 @@ module logic_bench;
 
     for (int unit = 0; unit < 2; unit++) begin
       int first;
+      int selected = number;
       int window = 1 << window_log2[unit];
 
       if (!rst_n) begin
         first = 0;
+        selected = RESET_ELEMENTS;
         compare("code", unit, 0, got_code[unit]);
       end else if (test_mode) begin
         if (!reference_testing[unit]) begin
@@ -154,7 +157,7 @@ module logic_bench;
         compare("code", unit, number, got_code[unit]);
       end
 
-      compare("sel", unit, int'(elements(first, number)), got_sel[unit]);
+      compare("sel", unit, int'(elements(first, selected)), got_sel[unit]);
     end
   endfunction
 
@@ -171,10 +174,12 @@ module logic_bench;
     return 1'b1;
   endfunction
 
-  // code takes the reset at once, without a clock
+  // code and sel take the reset at once, without a clock
   function automatic void reset_check();
     compare("code in reset", 0, 0, int'(code_short));
     compare("code in reset", 1, 0, int'(code_product));
+    compare("sel in reset", 0, int'(elements(0, RESET_ELEMENTS)), int'(sel_short));
+    compare("sel in reset", 1, int'(elements(0, RESET_ELEMENTS)), int'(sel_product));
   endfunction
 
   // One clock of 10 ns, rising edge at the start: inputs change 1 ns after the rising edge,

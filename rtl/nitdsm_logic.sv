@@ -10,6 +10,9 @@ module nitdsm_logic #(
   output logic [ELEMENTS-1:0] sel
 );
 
+  // elements 0 to 3: four of seven, which balances the DAC within one unit
+  localparam logic [ELEMENTS-1:0] BALANCED = ELEMENTS'((1 << ((ELEMENTS + 1) / 2)) - 1);
+
   logic [2:0]             count;
   logic [2:0]             pointer;
   logic [2:0]             start;
@@ -56,22 +59,22 @@ module nitdsm_logic #(
   // and the DAC update half a clock after the sample is the loop's designed delay.
   // window counts the test-mode clocks already spent in the present window, and is
   // cleared outside test mode, so it is zero on the clock that starts a test.
+  // sel takes the balanced selection at the fall of rst_n, so the DAC switches are
+  // driven even with the clock stopped; the loop is open until rst_n rises.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pointer <= '0;
       window  <= '0;
       testing <= 1'b0;
       code    <= '0;
+      sel     <= BALANCED;
     end else begin
       pointer <= pointer_next;
       window  <= test_mode ? window + 1'b1 : '0;
       testing <= test_mode;
       code    <= count;
+      sel     <= selection;
     end
   end
-
-  // the DAC keeps following the quantizer in reset, so the loop never opens
-  always_ff @(negedge clk)
-    sel <= selection;
 
 endmodule

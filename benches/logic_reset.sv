@@ -27,8 +27,7 @@ module logic_reset;
   int unsigned random_state = SEED;
   int unknown_outputs = 0;
   int checks = 0;
-  bit check_code = 1'b0;
-  bit check_sel = 1'b0;
+  bit checking = 1'b0;
 
   function automatic int unsigned random_word();
     random_state ^= random_state << 13;
@@ -46,13 +45,12 @@ module logic_reset;
   endfunction
 
   function automatic void check(string moment);
-    int found = 0;
-    if (check_code)
-      found += unknown_bits({4'b0, code_short}) + unknown_bits({4'b0, code_product});
-    if (check_sel)
-      found += unknown_bits(sel_short) + unknown_bits(sel_product);
-    if (check_code || check_sel)
-      checks++;
+    int found;
+    if (!checking)
+      return;
+    found = unknown_bits({4'b0, code_short}) + unknown_bits({4'b0, code_product})
+            + unknown_bits(sel_short) + unknown_bits(sel_product);
+    checks++;
     if (found > 0 && unknown_outputs < 20)
       $display("unknown output bits at %t (%s): code %b %b, sel %b %b",
                $realtime, moment, code_short, code_product, sel_short, sel_product);
@@ -82,12 +80,10 @@ module logic_reset;
     test_mode = next_test;
     #2;
     rst_n = 1'b0;
-    check_code = 1'b1;
     #0.5;
     check("at the reset");
     #1.5;
     clk = 1'b0;
-    check_sel = 1'b1;
     #1;
     check("first falling edge in reset");
     #4;
@@ -112,9 +108,18 @@ module logic_reset;
     test_mode = 1'b0;
     therm = ELEMENTS'(random_word());
 
-    // clock running with every register unknown, then the power-up reset
+    // Clock running with every register unknown, then stopped low before rst_n falls: every
+    // output must be known from the reset on, with no clock edge to help.
     for (int clock = 0; clock < 3; clock++)
       run_clock(1'b0);
+    clk = 1'b0;
+    #20;
+    rst_n = 1'b0;
+    checking = 1'b1;
+    #0.5;
+    check("at the reset, clock stopped");
+    #1000;
+    check("in reset, clock stopped");
     reset_pulse(1'b0);
 
     // random codes, test mode in stretches that cross the short window, and a reset in test mode

@@ -26,7 +26,7 @@ Pins
      - 3.072 MHz, 50% duty. The input is sampled on the rising edge.
    * - rst_n
      - digital input
-     - active low, held low for at least two clocks with clk running. It resets the DWA pointer, the test-mode window and code.
+     - active low, held low for at least two clocks with clk running. It resets the DWA pointer, the test-mode window and code, and sets the DAC selection to elements 0 to 3.
    * - test_mode
      - digital input
      - freezes the DWA rotation for the unit-weight test
@@ -39,7 +39,7 @@ Operation
 
 The input is integrated against the seven-element DAC, and a second integrator and the summing amplifier shape the quantization noise away from the signal band. The code is the ones count of the seven comparators, so a bubble in the thermometer code costs one level at most. The mean of the code over a long record is 3.5 (1 + vin_fs) for a DC input of vin_fs x 0.6 V differential.
 
-The DAC elements are rotated by data-weighted averaging. Each clock selects as many elements as the code, starting at the pointer, and the pointer advances by the code modulo 7. While rst_n is low the pointer stays at element 0 and the DAC still follows the quantizer, so the loop never opens.
+The DAC elements are rotated by data-weighted averaging. Each clock selects as many elements as the code, starting at the pointer, and the pointer advances by the code modulo 7. From the fall of rst_n the DAC selects elements 0 to 3, with the clock running or stopped, and the pointer stays at element 0. The loop is open until rst_n rises, and the first falling edge of clk after that selects from element 0.
 
 The code and the DAC selection are registered on the falling edge of clk. The loop is designed for that half clock of excess delay, which the feed-in capacitor Cx compensates.
 

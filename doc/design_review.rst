@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3), and a review of the first whole modulator found eight more (DR17 to DR24). The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
+The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3), and a review of the first whole modulator found eight more (DR17 to DR24). A review of the start-up and reset found DR29 and DR30. The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
 
 Findings
 --------
@@ -135,6 +135,16 @@ Findings
      - Holding X and Y while the plates track y inverts the decision, adds hysteresis on shared taps and loads vmid and y.
      - Not taken. DR17 keeps the present order, in which the plates float from the sample and X and Y are reset while the plates sit on the taps.
      - comparator_offset judges hysteresis at the middle tap. A shared-tap hysteresis run was not made.
+   * - DR29
+     - moderate
+     - bias_startup timed 90% of the run's own final current from the start of a 10 us supply ramp and never judged the final current. With the start-up device XMS3 removed, the core crept up on leakage and met the row at the typical corner (19.36 us against 20).
+     - bias_startup judges each current against 0.6 to 2.0 times its design value (1.75, 1.0 and 1.75 uA) and times from VDD at 90%. Because leakage starts the core without XMS3 at the fast corner, a second generator with its core held off must show that its start-up branch alone drives every mirror into its band.
+     - bias_startup at every corner, and the planted fault fault_startup (tests/faults/startup.patch), which fails it at every corner.
+   * - DR30
+     - moderate
+     - sel had no reset, so it was unknown from power-up to the first falling clock edge and stayed unknown in reset with the clock stopped, driving the DAC switches at mid-rail. logic_reset checked sel only after the first falling edge.
+     - sel resets asynchronously with rst_n to elements 0 to 3, which balances the DAC within one unit. The loop is then open while rst_n is low, and the model, whose opamps have no output limit, does not settle after a 12 us reset (doc/failures.rst).
+     - logic_reset checks code and sel at the reset with the clock stopped, logic_bench expects the reset selection, and the planted fault fault_sel_reset (tests/faults/sel_reset.patch) fails logic_reset. test_the_loop_settles_after_a_long_reset in tests/test_model.py is a listed miss.
    * - R1
      - serious
      - With Cx open the loop oscillates, and a bounded oscillation still averages to the right mean code, so mean_code and model_agreement pass.

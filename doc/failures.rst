@@ -351,3 +351,14 @@ Planted layout fault stopped in its build
 -----------------------------------------
 
 The first build of the merged netlist was part of ``make layout``, which is also the build of the planted layout fault of signoff/integrator1.toml. ``signoff extract`` refuses a layout that does not match its schematic, so the fault's build failed, and signoff counts a failed build as no catch. The merged netlist is now the target ``make extracted``, which ``make all`` builds and the layout fault's build does not, and the fault is caught by LVS again.
+
+Bias start-up that leakage passes
+---------------------------------
+
+bias_startup timed the start-up to 90% of the run's own final current from the start of the supply ramp, and never judged the final current. With the start-up device XMS3 removed, the core crept up on the ramp's displacement current and met the row at the typical corner (19.36 us against 20). The bench now judges each current against a band of 0.6 to 2.0 times its design value and times from VDD at 90%. Without XMS3 that still gave 9.95 us at the typical corner and 0 us at the fast corner, where leakage at 125 C starts the core during the ramp, so a time alone cannot show the start-up. The bench now also holds the core of a second generator off at ng and voids the run when its start-up branch drives any mirror below its band. Without XMS3 the held mirror of ibias1 carries 3.7 pA, 3.5 nA and 0.19 uA at the slow, typical and fast corners, and with it 41, 47 and 45 uA (``signoff sim signoff/nitdsm.toml bias_startup``, schematic, and the same runs on a copy with tests/faults/startup.patch applied).
+
+Loop open in reset winds up the model
+-------------------------------------
+
+sel now resets to elements 0 to 3 with rst_n, so the DAC no longer follows the quantizer while rst_n is low. The real-number model's opamps have no output limit, so its integrators wind up without bound through the reset. At the typical corner, with the loop-filter script's values and 37 reset clocks (the modulator bench's 12 us), the mean code over clocks 65 to 320 was off by -3.5 %FS at +FS/2 and +1.7 %FS at -FS/2 (tests/test_model.py, test_the_loop_settles_after_a_long_reset). In runs by hand of the same model through model_run.run_values, y peaked at 90 and 160 V and came back within 1.2 times its steady peak only 167 and 272 clocks after the release, and at the slow and fast corners after 150 to 303 clocks. With the loop closed in reset the same runs gave the ideal mean codes from the first clock. A trial copy of the model with every opamp output clipped at ±0.9 V settled within 8 to 11 clocks at the three corners and gave the ideal mean codes. No transistor run of modulator_dc was made with the new reset. The model tests that run through a reset are listed misses. Not mended.
+

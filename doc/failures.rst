@@ -360,5 +360,5 @@ bias_startup timed the start-up to 90% of the run's own final current from the s
 Loop open in reset winds up the model
 -------------------------------------
 
-sel now resets to elements 0 to 3 with rst_n, so the DAC no longer follows the quantizer while rst_n is low. The real-number model's opamps have no output limit, so its integrators wind up without bound through the reset. At the typical corner, with the loop-filter script's values and 37 reset clocks (the modulator bench's 12 us), the mean code over clocks 65 to 320 was off by -3.5 %FS at +FS/2 and +1.7 %FS at -FS/2 (tests/test_model.py, test_the_loop_settles_after_a_long_reset). In runs by hand of the same model through model_run.run_values, y peaked at 90 and 160 V and came back within 1.2 times its steady peak only 167 and 272 clocks after the release, and at the slow and fast corners after 150 to 303 clocks. With the loop closed in reset the same runs gave the ideal mean codes from the first clock. A trial copy of the model with every opamp output clipped at ±0.9 V settled within 8 to 11 clocks at the three corners and gave the ideal mean codes. No transistor run of modulator_dc was made with the new reset. The model tests that run through a reset are listed misses. Not mended.
+sel now resets to elements 0 to 3 with rst_n, so the DAC no longer follows the quantizer while rst_n is low. The real-number model's opamps have no output limit, so its integrators wind up without bound through the reset. At the typical corner, with the loop-filter script's values and 37 reset clocks (the modulator bench's 12 us), the mean code over clocks 65 to 320 was off by -3.5 %FS at +FS/2 and +1.7 %FS at -FS/2 (tests/test_model.py, test_the_loop_settles_after_a_long_reset). In runs by hand of the same model through model_run.run_values, y peaked at 90 and 160 V and came back within 1.2 times its steady peak only 167 and 272 clocks after the release, and at the slow and fast corners after 150 to 303 clocks. With the loop closed in reset the same runs gave the ideal mean codes from the first clock. A trial copy of the model with every opamp output clipped at ±0.9 V settled within 8 to 11 clocks at the three corners and gave the ideal mean codes. With the block-run parameters of ``make model-parameters`` and the 64 reset clocks of the model reference in modulator_dc, the model's mean code at +FS/2 at the typical corner is 5.113, 1.95 %FS below the ideal 5.25, where model_agreement allows 0.5 %FS between model and transistors. No transistor run of modulator_dc was made with the new reset. The model tests that run through a reset are listed misses. Not mended.
 

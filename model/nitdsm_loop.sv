@@ -44,6 +44,7 @@ module nitdsm_loop #(
   real lead [STAGES];
   real lag [STAGES];
   real delay [STAGES];
+  real limit [STAGES];
 
   real state [STATES];
   real drive [ELEMENTS];
@@ -88,6 +89,7 @@ module nitdsm_loop #(
       lead[j] = nitdsm_values::get({stage[j], "_lead"});
       lag[j] = nitdsm_values::get({stage[j], "_lag"});
       delay[j] = nitdsm_values::get({stage[j], "_delay"});
+      limit[j] = nitdsm_values::get({stage[j], "_limit"});
     end
 
     require(period > 0.0 && reference > 0.0, "period and reference must be positive");
@@ -107,6 +109,7 @@ module nitdsm_loop #(
               $sformatf("%s has a lead without a lag, so its output would follow its input's slope", stage[j]));
       require(delay[j] >= 0.0 && delay[j] < period / 2.0,
               $sformatf("%s delay must not be negative and must lie inside half a clock", stage[j]));
+      require(limit[j] > 0.0, $sformatf("%s limit must be positive", stage[j]));
     end
     if (substeps < 32) $fatal(1, "+substeps=%0d: at least 32 a clock are needed", substeps);
   endfunction
@@ -151,11 +154,11 @@ module nitdsm_loop #(
 
   function automatic void opamp(int j, real vin, real a, real x, real z, output real da, output real dx,
                                 output real dz, output real out, output real dout);
-    nitdsm_opamp::slope(gain[j], tau[j], lead[j], lag[j], delay[j], vin, a, x, z, da, dx, dz, out, dout);
+    nitdsm_opamp::slope(gain[j], tau[j], lead[j], lag[j], delay[j], limit[j], vin, a, x, z, da, dx, dz, out, dout);
   endfunction
 
   function automatic real y_of(real s [STATES]);
-    return nitdsm_opamp::output_of(delay[2], s[X3], s[Z3]);
+    return nitdsm_opamp::output_of(delay[2], limit[2], s[X3], s[Z3]);
   endfunction
 
   function automatic void slope(input real s [STATES], input real u, output real ds [STATES]);
@@ -190,6 +193,9 @@ module nitdsm_loop #(
     for (int i = 0; i < STATES; i++) trial[i] = state[i] + h * k3[i];
     slope(trial, input_at(t + h), k4);
     for (int i = 0; i < STATES; i++) state[i] += h / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
+
+    // a step that ends past a limit is brought back to it, so the clipped state stays bounded
+    foreach (limit[j]) state[A1 + 4 * j] = nitdsm_opamp::bounded(limit[j], state[A1 + 4 * j]);
   endfunction
 
   function automatic void apply(logic [ELEMENTS-1:0] selection);

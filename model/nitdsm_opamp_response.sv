@@ -4,6 +4,8 @@ module nitdsm_opamp_response;
   localparam int STEPS = 256;
   localparam int PERIODS = 4;
   localparam real SETTLING = 25.0;
+  // the margin is read on the linear opamp, whose output is never clipped
+  localparam real UNLIMITED = 1.0e30;
 
   real gain, tau, lead, lag, delay, frequency, omega, h, longest;
   real a, x, z;
@@ -13,7 +15,7 @@ module nitdsm_opamp_response;
   function automatic void derivative(input real t, input real sa, input real sx, input real sz,
                                      output real da, output real dx, output real dz);
     real out, dout;
-    nitdsm_opamp::slope(gain, tau, lead, lag, delay, $sin(omega * t), sa, sx, sz, da, dx, dz, out, dout);
+    nitdsm_opamp::slope(gain, tau, lead, lag, delay, UNLIMITED, $sin(omega * t), sa, sx, sz, da, dx, dz, out, dout);
   endfunction
 
   function automatic void rk4(real t);
@@ -57,7 +59,7 @@ module nitdsm_opamp_response;
     in_phase = 0.0;
     quadrature = 0.0;
     for (longint k = settle_steps; k < settle_steps + PERIODS * STEPS; k++) begin
-      out = nitdsm_opamp::output_of(delay, x, z);
+      out = nitdsm_opamp::output_of(delay, UNLIMITED, x, z);
       in_phase += out * $sin(omega * k * h);
       quadrature += out * $cos(omega * k * h);
       rk4(k * h);

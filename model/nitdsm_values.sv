@@ -1,15 +1,15 @@
 package nitdsm_values;
 
-  localparam int NAMES = 46;
+  localparam int NAMES = 49;
 
   localparam string NAME [NAMES] = '{
     "period", "reference", "rin", "c1", "cg1",
     "ru1", "ru2", "ru3", "ru4", "ru5", "ru6", "ru7",
     "driver_delay", "line_delay", "r2", "c2", "cvg", "cg2",
     "rff1", "rff2", "rf", "cx", "cg3",
-    "int1_gain_db", "int1_gbw", "int1_lead", "int1_lag", "int1_delay",
-    "int2_gain_db", "int2_gbw", "int2_lead", "int2_lag", "int2_delay",
-    "summer_gain_db", "summer_gbw", "summer_lead", "summer_lag", "summer_delay",
+    "int1_gain_db", "int1_gbw", "int1_lead", "int1_lag", "int1_delay", "int1_limit",
+    "int2_gain_db", "int2_gbw", "int2_lead", "int2_lag", "int2_delay", "int2_limit",
+    "summer_gain_db", "summer_gbw", "summer_lead", "summer_lag", "summer_delay", "summer_limit",
     "threshold1", "threshold2", "threshold3", "threshold4", "threshold5", "threshold6", "threshold7",
     "noise_density"
   };

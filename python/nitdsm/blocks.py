@@ -325,6 +325,17 @@ def run_loop_benches(header, netlist, folder):
     return folders
 
 
+def output_limit(folder):
+    # The bench reads the smallest VDS - VDSAT of the output devices with x at its peak swing. Each
+    # output side moves by half the differential swing, so the devices reach VDSAT, and the opamp's
+    # gain collapses, at the peak plus twice that margin.
+    found = figures((Path(folder) / "run.log").read_text(), ("out_swing_v", "out_sat_margin_mv"))
+    limit = found["out_swing_v"] + 2e-3 * found["out_sat_margin_mv"]
+    if limit <= 0:
+        raise MeasurementError(f"{Path(folder).name} gives no output swing: {found}")
+    return limit
+
+
 # the model's parameters at one corner
 
 def end_capacitance(name, total):
@@ -387,6 +398,7 @@ def corner_parameters(header, netlist, folder, corner, base_seed=1, mismatch=Tru
     model = model_run.model_opamps(opamps, measured, loopfilter.Conditions(rc=1.0))
     for stage in loopfilter.STAGES:
         parameters |= model_run.opamp_values(stage, getattr(model, stage))
+        parameters[f"{stage}_limit"] = output_limit(loops[stage])
     parameters |= {f"threshold{k}": trip for k, trip in enumerate(trips, 1)}
     parameters["noise_density"] = density
     return parameters, drawn

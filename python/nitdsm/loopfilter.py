@@ -143,6 +143,14 @@ MEASURED = {
     },
 }
 
+# Differential output limits in volts, out_swing_v plus twice out_sat_margin_mv of the same loop
+# benches, as the model bench's block runs of make model-parameters gave them (blocks.output_limit).
+OUTPUT_LIMITS = {
+    "typical": {"int1": 0.934324, "int2": 0.923796, "summer": 0.901161},
+    "slow": {"int1": 0.881692, "int2": 0.858566, "summer": 0.837589},
+    "fast": {"int1": 0.95484, "int2": 0.96288, "summer": 0.93679},
+}
+
 
 def gain_bandwidth(frequency, gain):
     # DC gain times the frequency where the gain has fallen 3 dB, interpolated on log scales

@@ -16,6 +16,7 @@ from nitdsm.smallsignal import margin
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build" / "model" / "nitdsm_model"
 PULSE = ROOT / "build" / "model" / "nitdsm_pulse"
+INTEGRATOR = ROOT / "build" / "model" / "nitdsm_integrator"
 
 ELEMENTS = 7
 STAGES = ("int1", "int2", "summer")
@@ -23,12 +24,13 @@ NAMES = (
     ("period", "reference", "rin", "c1", "cg1")
     + tuple(f"ru{i}" for i in range(1, ELEMENTS + 1))
     + ("driver_delay", "line_delay", "r2", "c2", "cvg", "cg2", "rff1", "rff2", "rf", "cx", "cg3")
-    + tuple(f"{stage}_{name}" for stage in STAGES for name in ("gain_db", "gbw", "lead", "lag", "delay"))
+    + tuple(f"{stage}_{name}" for stage in STAGES for name in ("gain_db", "gbw", "lead", "lag", "delay", "limit"))
     + tuple(f"threshold{k}" for k in range(1, ELEMENTS + 1))
     + ("noise_density",)
 )
 
 SUBSTEPS = 256
+UNLIMITED = 1e30
 RESET_CLOCKS = 64
 PULSE_CLOCKS = 128
 PULSE_COUNT = 4
@@ -120,7 +122,7 @@ def model_opamps(opamps, design, conditions=loopfilter.Conditions()):
 
 
 def script_parameters(design, opamps=None, conditions=loopfilter.Conditions(), noise_density=0.0, offsets=None,
-                      parasitics=True, line_delay=None):
+                      parasitics=True, line_delay=None, limits=None):
     # The loop-filter script's values at its conditions: the RC spread shared by the
     # resistors and capacitors, each opamp on the same time scale, and the per-side
     # capacitance of each virtual ground from the opamp's input and the resistors' ends.
@@ -150,6 +152,8 @@ def script_parameters(design, opamps=None, conditions=loopfilter.Conditions(), n
         values[name] = stages[stage].input_capacitance + resistor_ends + wires[node] if parasitics else 0.0
     for stage, opamp in stages.items():
         values |= opamp_values(stage, opamp)
+    limits = loopfilter.OUTPUT_LIMITS[loopfilter.FIT_CORNER] if limits is None else limits
+    values |= {f"{stage}_limit": limits[stage] for stage in STAGES}
     trips = loopfilter.thresholds() + (0.0 if offsets is None else np.asarray(offsets, dtype=float))
     values |= {f"threshold{k + 1}": float(trip) for k, trip in enumerate(trips)}
     return values
@@ -231,9 +235,13 @@ def run_values(values, clocks, **settings):
 # open-loop pulse response and the NTF it gives
 
 def _pulse_run(parameters, pulse, clocks, dc, count, substeps, binary):
+    # With the selection held the integrators ramp after the pulse and reach any output limit
+    # within the record, so the linear loop filter is read with its limits lifted.
     with tempfile.TemporaryDirectory() as scratch:
         output = Path(scratch) / "y.txt"
-        settings = {"parameters": Path(parameters).resolve(), "output": output, "clocks": clocks, "pulse": pulse,
+        values = read_parameters(parameters) | {f"{stage}_limit": UNLIMITED for stage in STAGES}
+        linear = write_parameters(Path(scratch) / "linear.txt", values)
+        settings = {"parameters": linear, "output": output, "clocks": clocks, "pulse": pulse,
                     "count": count, "dc": dc, "substeps": substeps}
         _execute([f"+{name}={value}" for name, value in settings.items()], binary)
         lines = output.read_text().split()
@@ -274,6 +282,22 @@ def impulse_figures(ntf, points=1024):
     return {"h_inf": float(np.max(gains)), "inband_db": float(20 * np.log10(np.max(gains[band])))}
 
 
+# the first integrator alone, with an input of level volts that turns at turn seconds
+
+def integrate(values, level, turn, stop, step=1e-9, binary=INTEGRATOR):
+    settings = {"gain_db": values["int1_gain_db"], "gbw": values["int1_gbw"], "lead": values["int1_lead"],
+                "lag": values["int1_lag"], "delay": values["int1_delay"], "limit": values["int1_limit"],
+                "r": values["rin"], "c": values["c1"], "cg": values["cg1"], "level": level, "turn": turn,
+                "stop": stop, "step": step}
+    with tempfile.TemporaryDirectory() as scratch:
+        output = Path(scratch) / "integrator.txt"
+        _execute([f"+output={output}", *(f"+{name}={float(value)!r}" for name, value in settings.items())], binary)
+        rows = np.loadtxt(output, ndmin=2)
+    if rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ModelError("the integrator run did not give a finite time, output and state at each step")
+    return rows.T
+
+
 # a sine at the loop-filter script's values
 
 def main(arguments=None):
@@ -294,7 +318,7 @@ def main(arguments=None):
 
     conditions = loopfilter.Conditions(rc=loopfilter.corner_rc(options.corner))
     values = script_parameters(loopfilter.read_include(), loopfilter.measured_opamps(options.corner), conditions,
-                               noise_density=options.noise)
+                               noise_density=options.noise, limits=loopfilter.OUTPUT_LIMITS[options.corner])
     settings = dict(amplitude=10 ** (options.level / 20), cycles=options.cycles, seed=options.seed,
                     substeps=options.substeps)
     try:

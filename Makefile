@@ -85,11 +85,12 @@ logic-flow:
 MODEL_SOURCES := model/nitdsm_values.sv model/nitdsm_opamp.sv model/nitdsm_loop.sv
 VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps --threads 1 -j 1
 
-model: build/model/nitdsm_model build/model/nitdsm_pulse build/model/nitdsm_opamp_response
+model: build/model/nitdsm_model build/model/nitdsm_pulse build/model/nitdsm_opamp_response build/model/nitdsm_integrator
 
 build/model/nitdsm_model: $(MODEL_SOURCES) rtl/nitdsm_logic.sv model/nitdsm_model.sv
 build/model/nitdsm_pulse: $(MODEL_SOURCES) model/nitdsm_pulse.sv
 build/model/nitdsm_opamp_response: model/nitdsm_values.sv model/nitdsm_opamp.sv model/nitdsm_opamp_response.sv
+build/model/nitdsm_integrator: model/nitdsm_values.sv model/nitdsm_opamp.sv model/nitdsm_integrator.sv
 
 build/model/%:
 	@mkdir -p $(@D)

@@ -153,8 +153,8 @@ Findings
    * - DR30
      - moderate
      - sel had no reset, so it was unknown from power-up to the first falling clock edge and stayed unknown in reset with the clock stopped, driving the DAC switches at mid-rail. logic_reset checked sel only after the first falling edge.
-     - sel resets asynchronously with rst_n to elements 0 to 3, which balances the DAC within one unit. The loop is then open while rst_n is low, and the model, whose opamps have no output limit, does not settle after a 12 us reset (doc/failures.rst).
-     - logic_reset checks code and sel at the reset with the clock stopped, logic_bench expects the reset selection, and the planted fault fault_sel_reset (tests/faults/sel_reset.patch) fails logic_reset. test_the_loop_settles_after_a_long_reset in tests/test_model.py is a listed miss.
+     - sel resets asynchronously with rst_n to elements 0 to 3, which balances the DAC within one unit. The loop is then open while rst_n is low. Each model opamp clips at the output limit of its loop bench at the corner and stops integrating there, as the transistor opamp does, so the model settles within 19 to 23 clocks of a 12 us reset (doc/failures.rst).
+     - logic_reset checks code and sel at the reset with the clock stopped, logic_bench expects the reset selection, and the planted fault fault_sel_reset (tests/faults/sel_reset.patch) fails logic_reset. test_the_loop_settles_after_a_long_reset and test_a_clipped_integrator_stops_at_its_limit_and_recovers in tests/test_model.py pass. With the limits the model bench (make model-parameters) gave sndr_peak_db 86.60, 84.39 and 86.86, dr_db 86.62, 78.09 and 82.74, and sqnr_m2dbfs_db 83.88, 83.99 and 87.88 at the typical, slow and fast corners. The tests that average the code from the release are listed misses.
    * - R1
      - serious
      - With Cx open the loop oscillates, and a bounded oscillation still averages to the right mean code, so mean_code and model_agreement pass.

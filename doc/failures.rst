@@ -380,5 +380,22 @@ bias_startup timed the start-up to 90% of the run's own final current from the s
 Loop open in reset winds up the model
 -------------------------------------
 
-sel now resets to elements 0 to 3 with rst_n, so the DAC no longer follows the quantizer while rst_n is low. The real-number model's opamps have no output limit, so its integrators wind up without bound through the reset. At the typical corner, with the loop-filter script's values and 37 reset clocks (the modulator bench's 12 us), the mean code over clocks 65 to 320 was off by -3.5 %FS at +FS/2 and +1.7 %FS at -FS/2 (tests/test_model.py, test_the_loop_settles_after_a_long_reset). In runs by hand of the same model through model_run.run_values, y peaked at 90 and 160 V and came back within 1.2 times its steady peak only 167 and 272 clocks after the release, and at the slow and fast corners after 150 to 303 clocks. With the loop closed in reset the same runs gave the ideal mean codes from the first clock. A trial copy of the model with every opamp output clipped at ±0.9 V settled within 8 to 11 clocks at the three corners and gave the ideal mean codes. With the block-run parameters of ``make model-parameters`` and the 64 reset clocks of the model reference in modulator_dc, the model's mean code at +FS/2 at the typical corner is 5.113, 1.95 %FS below the ideal 5.25, where model_agreement allows 0.5 %FS between model and transistors. No transistor run of modulator_dc was made with the new reset. The model tests that run through a reset are listed misses. Not mended.
+sel now resets to elements 0 to 3 with rst_n, so the DAC no longer follows the quantizer while rst_n is low. The real-number model's opamps had no output limit, so its integrators wound up without bound through the reset. At the typical corner, with the loop-filter script's values and 37 reset clocks (the modulator bench's 12 us), the mean code over clocks 65 to 320 was off by -3.5 %FS at +FS/2 and +1.7 %FS at -FS/2 (tests/test_model.py, test_the_loop_settles_after_a_long_reset). In runs by hand of the same model through model_run.run_values, y peaked at 90 and 160 V and came back within 1.2 times its steady peak only 167 and 272 clocks after the release, and at the slow and fast corners after 150 to 303 clocks. With the loop closed in reset the same runs gave the ideal mean codes from the first clock. A trial copy of the model with every opamp output clipped at ±0.9 V settled within 8 to 11 clocks at the three corners and gave the ideal mean codes. With the block-run parameters of ``make model-parameters`` and the 64 reset clocks of the model reference in modulator_dc, the model's mean code at +FS/2 at the typical corner was 5.113, 1.95 %FS below the ideal 5.25, where model_agreement allows 0.5 %FS between model and transistors. No transistor run of modulator_dc was made with the new reset. The model tests that run through a reset were listed misses.
+
+The cause was the model, not the circuit. Each transistor opamp clips where its output devices leave saturation, so its output and the charge behind it stay bounded while the loop is open. Each model opamp now holds its dominant state and its output inside a differential limit, and the dominant state stops at the limit instead of integrating on, so it leaves the clip as soon as its input turns. The limit is the loop bench's peak swing (out_swing_v) plus twice its output saturation margin (out_sat_margin_mv), which are read from the block runs of the model bench at the corner (python/nitdsm/blocks.py, output_limit). From ``make model-parameters`` (``signoff sim signoff/nitdsm.toml model`` at typical, slow and fast, schematic) the limits of int1, int2 and the summer are 0.934, 0.924 and 0.901 V at the typical corner, 0.882, 0.859 and 0.838 V at the slow corner, and 0.955, 0.963 and 0.937 V at the fast corner. tests/test_model.py checks a clipped first integrator against its known answer (test_a_clipped_integrator_stops_at_its_limit_and_recovers).
+
+With those parameter files and 37 reset clocks, ``PYTHONPATH=python python3 -m nitdsm.reset_settling build/model/parameters/typical.txt build/model/parameters/slow.txt build/model/parameters/fast.txt`` gives the mean codes below over clocks 65 to 320. Settled is the first clock after the release from which abs(y) stays within 1.2 times its peak over that window.
+
+=======  ========  =========  ===========  ================
+Corner   vin_fs    Mean code  Error (%FS)  Settled (clock)
+=======  ========  =========  ===========  ================
+typical  +0.5      5.2539     +0.056       21
+typical  -0.5      1.7461     -0.056       21
+slow     +0.5      5.2578     +0.112       23
+slow     -0.5      1.7422     -0.112       23
+fast     +0.5      5.2539     +0.056       19
+fast     -0.5      1.7461     -0.056       19
+=======  ========  =========  ===========  ================
+
+Note that the loop is still open while rst_n is low, so every opamp rests at its limit at the release, and the model gives 23 codes of 7 at +FS/2 (0 at -FS/2) before the loop comes back (the loop-filter script's values at the typical corner, 64 reset clocks). Tests that average the code from the first clock after the release take that in, and four of them stay listed misses in tests/test_model.py. In the tone runs of the model bench at the slow and typical corners, y stayed below the summer's limit after the first 100 clocks at -12, -2 and -1 dBFS. The model bench figures with the limits are in the design review (DR30). No transistor run of modulator_dc was made with the new reset.
 

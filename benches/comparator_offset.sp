@@ -43,6 +43,9 @@ xwlm phlm 0 cparasitic c=60f
 xwclk clkout 0 cparasitic c=30f
 xwout out 0 cparasitic c=20f
 
+* KLU, as in quantizer_levels
+.option klu
+
 .control
 let tclk = 325.52n
 let tfirst = 20.5n
@@ -54,9 +57,8 @@ let tread = 162.8n
 let cycle = 2
 let tstop = tfirst + cycle*tclk + tread
 stop when time > $&tstop
-* The largest step is 1 ns. With 20 ns steps ngspice crossed a clock-generator receiver edge in
-* one step, and at the slow corner 4 of 30 seeded runs stopped there with timestep too small.
-tran 1n 20u 0 1n
+* The largest step is 5 ns, as in quantizer_levels.
+tran 20n 20u 0 5n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply/2
 
@@ -73,8 +75,10 @@ let xy_settle_mv = 1000*(xy_end - xy_early)
 * plate transfer: when lc closes, the common level of x and y rises by the plate gain (about 0.8)
 * times the step from the tap to y, so it stays near zero when the lc switches do not close. The
 * charge of the lc switches adds about 30 mV, which lifts the gain toward 1.1 at 1.08 V.
-meas tran tlcrise when v(phlc)=$&vhalf rise=2
-let tbefore = tlcrise - 1n
+* x and y are taken as lt starts to open, because the plate switches' charge kicks the floating plates
+* and x until lc closes
+let vnine = 0.9*vsupply
+meas tran tbefore when v(phlt)=$&vnine fall=2
 let xycm = (v(xcomp.x) + v(xcomp.y))/2
 meas tran cm_reset find xycm at=$&tbefore
 meas tran cm_track find xycm at=$&tend
@@ -85,39 +89,45 @@ if (plate_gain lt 0.6) or (plate_gain gt 1.4)
   echo "Error: the plate transfer gain is outside 0.6 to 1.4, so the plates do not follow y"
 end
 
-* phase edges in the first cycle, from the clock's rising edge
+* phase edges in the first cycle, from the clock's rising and falling edges
 meas tran tclkrise when v(clk)=$&vhalf rise=2
+meas tran tclkfall when v(clk)=$&vhalf fall=2
 meas tran edge1 when v(phlc)=$&vhalf fall=2
 meas tran edge2 when v(phl)=$&vhalf rise=2
 meas tran edge3 when v(phld)=$&vhalf rise=2
-meas tran edge4 when v(phld)=$&vhalf fall=2
-meas tran edge5 when v(phl)=$&vhalf fall=2
-meas tran edge6 when v(phlt)=$&vhalf rise=2
+meas tran edge4 when v(clkout)=$&vhalf fall=2
+meas tran edge5 when v(phld)=$&vhalf fall=2
+meas tran edge6 when v(phl)=$&vhalf fall=2
 meas tran edge7 when v(phlr)=$&vhalf rise=2
-meas tran edge8 when v(phlr)=$&vhalf fall=2
-meas tran edge11 when v(phlm)=$&vhalf rise=2
-meas tran edge12 when v(phlm)=$&vhalf fall=2
-meas tran edge9 when v(phlt)=$&vhalf fall=2
-meas tran edge10 when v(phlc)=$&vhalf rise=2
+meas tran edge8 when v(phlt)=$&vhalf rise=2
+meas tran edge9 when v(phlm)=$&vhalf rise=2
+meas tran edge10 when v(phlm)=$&vhalf fall=2
+meas tran edge11 when v(phlr)=$&vhalf fall=2
+meas tran edge12 when v(phlt)=$&vhalf fall=2
+meas tran edge13 when v(phlc)=$&vhalf rise=2
 let lc_fall_ns = 1e9*(edge1 - tclkrise)
 let l_rise_ns = 1e9*(edge2 - tclkrise)
 let ld_rise_ns = 1e9*(edge3 - tclkrise)
-let ld_fall_ns = 1e9*(edge4 - tclkrise)
-let l_fall_ns = 1e9*(edge5 - tclkrise)
-let lt_rise_ns = 1e9*(edge6 - tclkrise)
-let lr_rise_ns = 1e9*(edge7 - tclkrise)
-let lr_fall_ns = 1e9*(edge8 - tclkrise)
-let lt_fall_ns = 1e9*(edge9 - tclkrise)
-let lc_rise_ns = 1e9*(edge10 - tclkrise)
-let lm_rise_ns = 1e9*(edge11 - tclkrise)
-let lm_fall_ns = 1e9*(edge12 - tclkrise)
-let order = (lc_fall_ns lt l_rise_ns) and (l_rise_ns lt ld_rise_ns) and (ld_rise_ns lt ld_fall_ns) and (ld_fall_ns lt l_fall_ns)
-let order = order and (l_fall_ns lt lr_rise_ns) and (lr_rise_ns lt lt_rise_ns) and (lt_rise_ns lt lm_rise_ns) and (lm_fall_ns lt lt_fall_ns)
-let order = order and (lr_fall_ns lt lt_fall_ns) and (lt_fall_ns lt lc_rise_ns)
-let order = order and (lc_rise_ns lt 162.8)
+let clkout_fall_ns = 1e9*(edge4 - tclkfall)
+let ld_fall_ns = 1e9*(edge5 - tclkfall)
+let l_fall_ns = 1e9*(edge6 - tclkfall)
+let lr_rise_ns = 1e9*(edge7 - tclkfall)
+let lt_rise_ns = 1e9*(edge8 - tclkfall)
+let lm_rise_ns = 1e9*(edge9 - tclkfall)
+let lm_fall_ns = 1e9*(edge10 - tclkfall)
+let lr_fall_ns = 1e9*(edge11 - tclkfall)
+let lt_fall_ns = 1e9*(edge12 - tclkfall)
+let lc_rise_ns = 1e9*(edge13 - tclkfall)
+let order = (lc_fall_ns lt l_rise_ns) and (l_rise_ns lt ld_rise_ns)
+let order = order and (clkout_fall_ns lt ld_fall_ns) and (ld_fall_ns lt l_fall_ns) and (l_fall_ns lt lr_rise_ns)
+let order = order and (lr_rise_ns lt lt_rise_ns) and (lt_rise_ns lt lm_rise_ns) and (lm_rise_ns lt lm_fall_ns)
+let order = order and (lm_fall_ns lt lr_fall_ns) and (lr_fall_ns lt lt_fall_ns) and (lt_fall_ns lt lc_rise_ns)
 if order = 0
   echo "Error: the comparator phases are out of order"
 end
+
+* time the latch has: from the rise of l to the logic's clock edge
+let latch_time_ns = 1e9*(edge4 - edge2)
 
 let ydiff = 0
 let ystep = 8m
@@ -129,7 +139,20 @@ let hi_down = 0
 let up_found = 0
 let down_found = 0
 let hold_margin = vsupply
+let inputs = vector(41)
+let resolutions = vector(41)
 while cycle lt 40
+  let latches = cycle + 1
+  let tlatch = -1
+  let tresolved = -1
+  meas tran tlatch when v(phl)=$&vhalf rise=$&latches
+  let latch_swing = abs(v(xcomp.xl) - v(xcomp.yl))
+  meas tran tresolved when latch_swing=$&vhalf td=$&tlatch rise=1
+  if (tlatch lt 0) or (tresolved lt tlatch)
+    echo "Error: the latch did not resolve in clock $&cycle"
+  end
+  let inputs[cycle] = ydiff
+  let resolutions[cycle] = tresolved - tlatch
   let last = length(time) - 1
   let decision = v(out)[last] gt vhalf
   let nb_margin = abs(v(xcomp.nb)[last] - vhalf)
@@ -175,6 +198,24 @@ if (up_found = 0) or (down_found = 0) or (ystep ge 0.4m)
 end
 
 let trip_up_mv = 500*(lo_up + hi_up)
+
+* The bisection ends with inputs within a few tenths of a mV of the trip point. The slowest decision
+* on an input within 1 mV of it stands for the resolution time of a 1 mV input, which it can only exceed.
+let near = 0
+let resolution = 0
+let c = 2
+while c le cycle
+  if abs(1000*inputs[c] - (trip_up_mv + 500*(lo_down + hi_down))/2) le 1
+    let near = near + 1
+    let resolution = max(resolution, resolutions[c])
+  end
+  let c = c + 1
+end
+if near = 0
+  echo "Error: no decision within 1 mV of the trip point"
+end
+let resolution_ns = 1e9*resolution
+let resolution_margin_ns = latch_time_ns - resolution_ns
 let trip_down_mv = 500*(lo_down + hi_down)
 let offset_mv = (trip_up_mv + trip_down_mv)/2
 let hysteresis_mv = trip_up_mv - trip_down_mv
@@ -182,7 +223,8 @@ let hold_margin_mv = 1000*hold_margin
 let clocks = cycle
 print offset_mv trip_up_mv trip_down_mv hysteresis_mv
 print xy_end_lc_mv xy_settle_mv cm_step_mv plate_gain hold_margin_mv clocks
-print lc_fall_ns l_rise_ns ld_rise_ns ld_fall_ns l_fall_ns lr_rise_ns lt_rise_ns lm_rise_ns lm_fall_ns lr_fall_ns lt_fall_ns lc_rise_ns
+print lc_fall_ns l_rise_ns ld_rise_ns clkout_fall_ns ld_fall_ns l_fall_ns lr_rise_ns lt_rise_ns lm_rise_ns lm_fall_ns lr_fall_ns lt_fall_ns lc_rise_ns
+print latch_time_ns resolution_ns resolution_margin_ns near
 if abs(hysteresis_mv) gt 5
   echo "Error: the trip point depends on the previous decision by more than 5 mV"
 end

@@ -36,9 +36,14 @@ xw6 therm6 0 cparasitic c=20f
 xw7 therm7 0 cparasitic c=20f
 xwc clkout 0 cparasitic c=30f
 
-* The largest step is 1 ns, as in comparator_offset. With 20 ns steps a convergence failure at a
-* receiver edge of the clock generator left one hold latch on its other state at the typical corner.
-.tran 1n {tfirst+11*tclk+5n} 0 1n
+* KLU: at 1.08 V and -40 C the sparse solver's first Newton step of the operating point went to NaN
+* in the clock generator, and every fallback after it failed.
+.option klu
+
+* The largest step is 5 ns. With 10 and 20 ns steps a rising clock edge after a long quiet step
+* stopped the run with timestep too small, naming the top of the ladder; with the ladder's rppd
+* segments as ideal resistors in a trial copy the same deck ran through.
+.tran 20n {tfirst+11*tclk+5n} 0 5n
 .control
 run
 let tclk = 325.52n
@@ -98,10 +103,10 @@ end
 
 * latch nodes of the comparators on the extreme taps, over the levels
 let tstart = 20.5n + 2*tclk
-let x1 = v(xquant.xcomp1.x)
-let y1 = v(xquant.xcomp1.y)
-let x7 = v(xquant.xcomp7.x)
-let y7 = v(xquant.xcomp7.y)
+let x1 = v(xquant.xcomp1.xl)
+let y1 = v(xquant.xcomp1.yl)
+let x7 = v(xquant.xcomp7.xl)
+let y7 = v(xquant.xcomp7.yl)
 meas tran x1max max x1 from=$&tstart
 meas tran y1max max y1 from=$&tstart
 meas tran x7max max x7 from=$&tstart
@@ -137,6 +142,105 @@ let droop_mv = 1000*abs(x4sample - x4connect)
 let extreme_drift_mv = 1000*(xsample - xconnect)
 let droop_xy_mv = 1000*abs(d4sample - d4connect)
 
+* hold closing after the logic's clock edge, and reset settling of x and y just before lm opens,
+* at every falling edge over the levels
+let vnine = 0.9*v(vdd)[0]
+let hold_after = 1
+let settle = 0
+let k = 3
+while k le 11
+  meas tran tclkout when v(clkout)=$&vhalf fall=$&k
+  meas tran tldfall when v(xquant.ld)=$&vhalf fall=$&k
+  let hold_after = min(hold_after, tldfall - tclkout)
+  meas tran tlmopen when v(xquant.lm)=$&vnine fall=$&k
+  meas tran mid find v(xquant.vmid) at=$&tlmopen
+  meas tran sx1 find v(xquant.xcomp1.x) at=$&tlmopen
+  meas tran sy1 find v(xquant.xcomp1.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx1 - sy1), max(abs(sx1 - mid), abs(sy1 - mid))))
+  meas tran sx2 find v(xquant.xcomp2.x) at=$&tlmopen
+  meas tran sy2 find v(xquant.xcomp2.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx2 - sy2), max(abs(sx2 - mid), abs(sy2 - mid))))
+  meas tran sx3 find v(xquant.xcomp3.x) at=$&tlmopen
+  meas tran sy3 find v(xquant.xcomp3.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx3 - sy3), max(abs(sx3 - mid), abs(sy3 - mid))))
+  meas tran sx4 find v(xquant.xcomp4.x) at=$&tlmopen
+  meas tran sy4 find v(xquant.xcomp4.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx4 - sy4), max(abs(sx4 - mid), abs(sy4 - mid))))
+  meas tran sx5 find v(xquant.xcomp5.x) at=$&tlmopen
+  meas tran sy5 find v(xquant.xcomp5.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx5 - sy5), max(abs(sx5 - mid), abs(sy5 - mid))))
+  meas tran sx6 find v(xquant.xcomp6.x) at=$&tlmopen
+  meas tran sy6 find v(xquant.xcomp6.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx6 - sy6), max(abs(sx6 - mid), abs(sy6 - mid))))
+  meas tran sx7 find v(xquant.xcomp7.x) at=$&tlmopen
+  meas tran sy7 find v(xquant.xcomp7.y) at=$&tlmopen
+  let settle = max(settle, max(abs(sx7 - sy7), max(abs(sx7 - mid), abs(sy7 - mid))))
+  let k = k + 1
+end
+let hold_after_clock_ns = 1e9*hold_after
+let reset_settle_mv = 1000*settle
+
+* floating plates, over the levels
+let plate_high = 0
+let plate_low = v(vdd)[0]
+meas tran plate_top max v(xquant.xcomp1.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp1.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp1.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp1.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp2.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp2.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp2.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp2.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp3.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp3.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp3.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp3.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp4.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp4.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp4.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp4.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp5.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp5.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp5.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp5.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp6.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp6.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp6.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp6.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp7.pp) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp7.pp) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+meas tran plate_top max v(xquant.xcomp7.pm) from=$&tstart
+meas tran plate_bottom min v(xquant.xcomp7.pm) from=$&tstart
+let plate_high = max(plate_high, plate_top)
+let plate_low = min(plate_low, plate_bottom)
+let plate_margin_mv = 1000*min(v(vdd)[0] - plate_high, plate_low)
+
 * mid-rail level over the levels
 let tto = 20.5n + 11*tclk
 meas tran vmid_avg avg v(xquant.vmid) from=$&tstart to=$&tto
@@ -151,10 +255,11 @@ let reference_ua = -1e6*ivrefp
 let wrong_levels = wrong
 let hold_margin_mv = 1000*hold
 print wrong_levels overshoot_mv high_margin_mv low_margin_mv hold_margin_mv vmid_mv droop_mv droop_xy_mv extreme_drift_mv supply_ua reference_ua
+print hold_after_clock_ns reset_settle_mv plate_margin_mv
 * At 50 mV of forward bias a drain junction conducts a few times its saturation current, far below
 * any current in the comparator, and the gate-edge excursions last under a nanosecond.
 if overshoot_mv gt 50
-  echo "Error: x or y of an extreme comparator goes more than 50 mV past a rail"
+  echo "Error: a latch node of an extreme comparator goes more than 50 mV past a rail"
 end
 if hold_margin_mv lt 300
   echo "Error: a held bit is within 300 mV of the bridge threshold at 162.8 ns"

@@ -54,6 +54,9 @@ xwt6 therm6 0 cparasitic c=20f
 xwt7 therm7 0 cparasitic c=20f
 xwclk clkout 0 cparasitic c=30f
 
+* KLU, as in quantizer_levels: the quantizer's operating point at 1.08 V and -40 C
+.option klu
+
 .control
 save v(outp) v(outm) v(x1s) v(x1r) v(xsum.vsp) v(xsum.vsm) v(fbp) v(fbm) v(cm1s) v(cm1c) v(cm2s) v(cm2c)
 + i(vprobep) i(vprobem) i(vprobe1) i(vprobe2) i(vddota) v(vdd) v(peak) v(settle)

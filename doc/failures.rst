@@ -399,3 +399,54 @@ fast     -0.5      1.7461     -0.056       19
 
 Note that the loop is still open while rst_n is low, so every opamp rests at its limit at the release, and the model gives 23 codes of 7 at +FS/2 (0 at -FS/2) before the loop comes back (the loop-filter script's values at the typical corner, 64 reset clocks). Tests that average the code from the first clock after the release take that in, and four of them stay listed misses in tests/test_model.py. In the tone runs of the model bench at the slow and typical corners, y stayed below the summer's limit after the first 100 clocks at -12, -2 and -1 dBFS. The model bench figures with the limits are in the design review (DR30). No transistor run of modulator_dc was made with the new reset.
 
+
+Comparator phases from RC delays
+--------------------------------
+
+The clock generator made each comparator phase from an rppd delay into a cap_cmim, whose slow ramp crossed a weak receiver (DR25). Every stop traced at the slow corner and at looser tolerances lay where such a ramp crossed its receiver. The generator now makes every phase from the two edges of clk through standard cells. The rising edge samples (lc falls), starts the latch (l) and opens the hold (ld). The falling edge closes the hold one delay cell after the logic's clock edge, ends the latch, and runs the reset (lr, lt, lm) from a chain of ten delay-cell and or-gate stages before lc rises again. quantizer_levels at the typical corner, run with ``signoff sim signoff/nitdsm.toml quantizer_levels --corner typical``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Accepted points
+     - Rejected points
+     - Points a clock
+     - Elapsed s
+   * - RC delays, largest step 1 ns
+     - 8,242
+     - 2,112
+     - 745
+     - 54.9
+   * - gate delays, largest step 5 ns
+     - 6,855
+     - 2,569
+     - 620
+     - 123.5
+
+The first run had the machine to itself and the second shared it with eight other ngspice runs, so the elapsed times are not a fair comparison of CPU time. The new generator and comparator have about 250 more devices than the old ones, most of them in the delay chain.
+
+Latch tails held at vmid through the tracking phase
+---------------------------------------------------
+
+The first fix of DR26 kept the tail switches on until l rises. While the plates track y, x and y sit about 0.15 V above vmid, because the taps lie near 0.4 V and y near VDD/2, so with the tails at vmid the latch became a weak amplifier with gain through the whole tracking phase. quantizer_levels at the typical corner then read one level wrong, with 126 mV of latch-node overshoot. The tails now leak to vmid through the same weak-inversion pair as x and y, and lm still sets them to vmid.
+
+Plates pushed past the rails by the latch
+-----------------------------------------
+
+With the latch working on x and y themselves, the regenerating node carried its floating plate by up to 0.8 V, so the plates reached 340 mV above VDD and 270 mV below ground at the typical corner, and the tap charge at lt depended on the decision, which moved the threshold of comparator 1 by 44 mV and read one level wrong. The latch now works on its own nodes xl and yl, which a transmission gate joins to x and y while lc is high and an nmos while lm is high, so neither x nor a floating plate sees the latch swing.
+
+Operating point of the new clock generator at 1.08 V and -40 C
+--------------------------------------------------------------
+
+The first Newton step of the operating point with the sparse solver gave NaN on every node of the clock generator at the slow corner, and gmin stepping, source stepping and the transient operating point all failed after it. With ``.option klu`` or with ``noopiter`` the operating point converges. The comparator benches and summer_loop, which hold the quantizer, take KLU.
+
+Clock edges after a long step
+-----------------------------
+
+With a largest step of 20 ns, and at one corner also with 10 ns, quantizer_levels stopped with "timestep too small" at the rising edge of clk after a quiet half clock, with ngspice naming vrefp. A tenth of a nanosecond of shift in the first edge, or the ladder's rppd segments replaced by ideal resistors in a trial copy, let the same deck run to its end, and a clock from a smooth source without breakpoints stopped in the same way. The cause inside the kit's resistor model was not found. quantizer_levels, comparator_offset and the quantizer staircase of the block runs take a largest step of 5 ns, with which they ran to their end at the three corners.
+
+Reset chain that propagated at the rising edge
+----------------------------------------------
+
+A chain of ten plain delay cells from l carried the rise of l through all ten cells as well as its fall, so the rising edge drew about 150 more time points a clock in quantizer_levels. Each stage is now a delay cell and an or gate that also takes l, so the chain rises at once and only the fall of l travels through it.

@@ -254,8 +254,9 @@ def quantizer_deck(header, netlist, levels):
     body += [f"xw{k} therm{k} 0 cparasitic c=20f" for k in range(1, 8)]
     body += [
         "xwc clkout 0 cparasitic c=30f",
-        # the same largest step as the quantizer_levels bench
-        f".tran 1n {stop:.5e} 0 1n",
+        # the same solver and largest step as the quantizer_levels bench
+        ".option klu",
+        f".tran 20n {stop:.5e} 0 5n",
         ".control",
         "run",
         f"compose reads values {reads}",

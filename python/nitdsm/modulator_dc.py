@@ -75,11 +75,15 @@ vtest test_mode 0 0
 xdut inp inm vrefp vrefn clk rst_n test_mode code0 code1 code2 vdd 0 modulator
 
 .control
+* XSPICE's bridges and d_cosim cut trtol to 1 for the whole circuit; the comparator phases come
+* from gates with rail-to-rail edges, so the kit's 7 holds. The largest step is 5 ns: after 20 ns
+* steps through a quiet half clock the next clock edge stopped the run with timestep too small.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * Every node of the whole modulator at every time point took about 9 GB a run, so only what is read is saved.
 save v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)
-tran 20n {stop} uic
+tran 20n {stop} 0 5n uic
 rusage everything
 wrdata waves.txt v(code0) v(code1) v(code2) v(clk) v(rst_n) i(vsupply) i(vrefp_source) i(vrefn_source)
 .endc

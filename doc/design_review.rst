@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3), and a review of the first whole modulator found eight more (DR17 to DR24). A review of the start-up and reset found DR29 and DR30. The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
+The plan of the modulator was reviewed before design work by reading and arithmetic, with the specification and the locked limits at hand. A second review of the plan found three more cases (R1 to R3), and a review of the first whole modulator found eight more (DR17 to DR24). A review of the corners, the drawn integrator and the model found DR25 to DR30. The table lists every finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/nitdsm.toml, and a test is a pytest case under tests/.
 
 Findings
 --------
@@ -135,6 +135,16 @@ Findings
      - Holding X and Y while the plates track y inverts the decision, adds hysteresis on shared taps and loads vmid and y.
      - Not taken. DR17 keeps the present order, in which the plates float from the sample and X and Y are reset while the plates sit on the taps.
      - comparator_offset judges hysteresis at the middle tap. A shared-tap hysteresis run was not made.
+   * - DR25
+     - serious
+     - The clock generator made every comparator phase from an rppd delay into a cap_cmim whose slow ramp crossed a weak receiver, and every stop traced at the slow corner and at looser tolerances lay at such a crossing. quantizer_levels at typical took 745 accepted points a clock.
+     - Every phase comes from the two edges of clk through standard cells with rail-to-rail inputs: the rising edge samples, latches and opens the hold, and the falling edge closes the hold one delay cell after the logic's clock edge, then shorts the latch nodes, puts the plates on the taps and resets every node to vmid for a chain of ten delay and or-gate stages before the plates return to y. The latch works on its own nodes, cut from the coupling nodes while it regenerates, so the floating plates and the taps never see the latch swing.
+     - comparator_offset and quantizer_levels at the three corners by hand, with the rows latch_resolution, hold_after_clock and plate_range met and reset_settling open (signoff/pending). quantizer_levels at typical took 620 accepted points a clock. A modulator_dc run at typical finished by hand in 5,297 CPU s, and the runs at slow and fast were not finished (signoff/pending).
+   * - DR26
+     - moderate
+     - The latch tails touched only off devices from the fall of lm to the rise of l.
+     - The tails leak to vmid through the same weak-inversion pair as x and y, and lm still sets them to vmid. Holding them at vmid through a switch until l rises made the latch a weak amplifier while x and y sat above vmid, and quantizer_levels read a wrong level (doc/failures.rst).
+     - quantizer_levels and comparator_offset at the three corners by hand. modulator_dc at slow was not finished.
    * - DR27
      - serious
      - The model's opamps dropped the delay fitted to each loop bench and put a lag at five times the frequency of a lead, so the model's loops were faster than the transistors'. Read by the opamp response bench of the model on the typical case of tests/cases, that model gave margins of 76.5, 114.6 and 70.2 degrees against the benches' 69.6, 79.5 and 67.8 (int1, int2, summer).

@@ -180,65 +180,71 @@ end
 let hold_after_clock_ns = 1e9*hold_after
 let reset_settle_mv = 1000*settle
 
-* floating plates, over the levels
+* floating plates, from each sample (fall of lc) to the plates' return to the taps (rise of lt)
 let plate_high = 0
 let plate_low = v(vdd)[0]
-meas tran plate_top max v(xquant.xcomp1.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp1.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp1.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp1.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp2.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp2.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp2.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp2.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp3.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp3.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp3.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp3.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp4.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp4.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp4.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp4.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp5.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp5.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp5.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp5.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp6.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp6.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp6.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp6.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp7.pp) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp7.pp) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
-meas tran plate_top max v(xquant.xcomp7.pm) from=$&tstart
-meas tran plate_bottom min v(xquant.xcomp7.pm) from=$&tstart
-let plate_high = max(plate_high, plate_top)
-let plate_low = min(plate_low, plate_bottom)
+let k = 3
+while k le 11
+  meas tran tfloat when v(xquant.lc)=$&vhalf fall=$&k
+  meas tran tdock when v(xquant.lt)=$&vhalf rise=$&k
+  meas tran plate_top max v(xquant.xcomp1.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp1.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp1.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp1.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp2.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp2.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp2.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp2.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp3.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp3.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp3.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp3.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp4.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp4.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp4.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp4.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp5.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp5.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp5.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp5.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp6.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp6.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp6.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp6.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp7.pp) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp7.pp) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  meas tran plate_top max v(xquant.xcomp7.pm) from=$&tfloat to=$&tdock
+  meas tran plate_bottom min v(xquant.xcomp7.pm) from=$&tfloat to=$&tdock
+  let plate_high = max(plate_high, plate_top)
+  let plate_low = min(plate_low, plate_bottom)
+  let k = k + 1
+end
 let plate_margin_mv = 1000*min(v(vdd)[0] - plate_high, plate_low)
 
 * mid-rail level over the levels

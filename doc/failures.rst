@@ -450,3 +450,27 @@ Reset chain that propagated at the rising edge
 ----------------------------------------------
 
 A chain of ten plain delay cells from l carried the rise of l through all ten cells as well as its fall, so the rising edge drew about 150 more time points a clock in quantizer_levels. Each stage is now a delay cell and an or gate that also takes l, so the chain rises at once and only the fall of l travels through it.
+
+Mid taps not reached at the slow corner
+---------------------------------------
+
+With 2 um tap switches the plates on the taps near VDD/2 did not settle within lm at 1.08 V and -40 C, where both halves of each switch sit near their threshold, so the quantizer staircase of the model's block runs found comparator 2 tripping more than 30 mV below its window and the model bench stopped. With 4 um switches the staircase at the slow corner reads comparator 2 18 mV below 0.95 of its nominal trip point, inside its window. Their charge kicks the floating plate by up to 32 mV past a rail when lt opens, for the few hundred picoseconds before lc closes, which plate_range leaves out because it judges the plates from the sample to their return to the taps.
+
+Reset settling at the slow corner
+---------------------------------
+
+x and y must stand within 1 mV of each other and of vmid as lm opens (reset_settling). The nmos reset switches pass vmid at about 0.43 V with the gate at VDD, which at 1.08 V and -40 C leaves them near their threshold. The attempts made, each with quantizer_levels at the slow corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset switches and chain
+     - Worst x, y error at slow
+   * - 2 um to vmid, 1 um between the nodes, ten stages
+     - 30.1 mV
+   * - 4 um and 8 um to vmid, 2 um between the nodes, 1 and 2 um tail switches
+     - 33.7 to 35.7 mV
+   * - 2 um to vmid with 4 um tap switches
+     - 25.8 mV (8.8 mV at typical, 4.4 mV at fast)
+
+The largest error belongs to the comparators at the extreme levels of quantizer_levels, whose x and y start the reset furthest from vmid, and it decays with a time constant of about 12 ns at the slow corner, several times the length of lm. The row stands open.

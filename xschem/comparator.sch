@@ -60,25 +60,25 @@ C {lab_pin.sym} -2120 -800 0 0 {name=l18 lab=lcb}
 C {lab_pin.sym} -2080 -770 0 1 {name=l19 lab=pm}
 C {lab_pin.sym} -2080 -800 0 1 {name=l20 lab=vdd}
 T {twin of MSP1} -2020 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -650 0 0 {name=MTN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -650 0 0 {name=MTN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -2080 -680 0 1 {name=l21 lab=pp}
 C {lab_pin.sym} -2120 -650 0 0 {name=l22 lab=lt}
 C {lab_pin.sym} -2080 -620 0 1 {name=l23 lab=refp}
 C {lab_pin.sym} -2080 -650 0 1 {name=l24 lab=vss}
-T {plate P on its tap while lt; 2 / 0.13 um settles the plate within lm at 1.08 V, -40 C, where a 0.6 V tap leaves the nmos nearly off; the charge it leaves when lt opens is wiped when lc closes} -2020 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -550 0 0 {name=MTP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {plate P on its tap while lt; 4 / 0.13 um settles the plate within lm at 1.08 V, -40 C, where a tap near VDD/2 leaves both halves near their threshold (2 um left the trip point of comparator 2 more than 30 mV low); the charge it leaves when lt opens is wiped when lc closes} -2020 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -550 0 0 {name=MTP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -2080 -580 0 1 {name=l25 lab=refp}
 C {lab_pin.sym} -2120 -550 0 0 {name=l26 lab=ltb}
 C {lab_pin.sym} -2080 -520 0 1 {name=l27 lab=pp}
 C {lab_pin.sym} -2080 -550 0 1 {name=l28 lab=vdd}
 T {upper taps at 1.08 V} -2020 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -450 0 0 {name=MTN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2100 -450 0 0 {name=MTN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -2080 -480 0 1 {name=l29 lab=pm}
 C {lab_pin.sym} -2120 -450 0 0 {name=l30 lab=lt}
 C {lab_pin.sym} -2080 -420 0 1 {name=l31 lab=refm}
 C {lab_pin.sym} -2080 -450 0 1 {name=l32 lab=vss}
 T {twin of MTN1} -2020 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -350 0 0 {name=MTP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -350 0 0 {name=MTP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -2080 -380 0 1 {name=l33 lab=refm}
 C {lab_pin.sym} -2120 -350 0 0 {name=l34 lab=ltb}
 C {lab_pin.sym} -2080 -320 0 1 {name=l35 lab=pm}

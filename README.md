@@ -20,7 +20,7 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The sources changed in this revision (the clock generator, the comparator, the comparator benches, the model's seeded block runs and opamp delays and limits, the bias start-up bench and the sel reset) have not yet been through a whole CI run. The figures of the rows they touch come from the hand runs named below, each a `signoff sim` of signoff/nitdsm.toml on the sources of commit d4c9c6b. The other rows keep the figures of the clean-clone CI run of ec23397, whose blocks are unchanged. integrator1 is simulated as its extracted layout (Magic's netlist with the parallel fingers of each device merged, `make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The sources changed in this revision (the clock generator, the comparator, the comparator benches, the model's seeded block runs and opamp delays and limits, the bias start-up bench and the sel reset) have not yet been through a whole CI run. The figures of the rows they touch come from the hand runs named below, each a `signoff sim` of signoff/nitdsm.toml on the sources of commit the present commit's parent. The other rows keep the figures of the clean-clone CI run of ec23397, whose blocks are unchanged. integrator1 is simulated as its extracted layout (Magic's netlist with the parallel fingers of each device merged, `make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist, run |
 |---|---|---|---|---|---|---|
@@ -34,27 +34,28 @@ The sources changed in this revision (the clock generator, the comparator, the c
 | summer_pm | summer_loop | ≥ 45 deg | 67.8 | 73.7 | 59.1 | schematic, hand run at slow and fast with the new quantizer as load; typical from CI of ec23397 |
 | summer_pm_cm | summer_loop | ≥ 45 deg | 63.8 | 69.0 | 58.6 | the same |
 | summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.26 | 0.15 | 0.02 | the same |
-| offset_sigma | comparator_offset | ≤ 18 mV | 1.94 | | | schematic, 2 seeded samples a corner by hand (the row takes 30) |
-| plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.86 to 0.99 over the three corners | | | the same |
-| hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.25 over the three corners | | | the same |
-| latch_resolution (own, margin of the latch time over the slowest decision within 1 mV of the trip point) | comparator_offset | ≥ 0 ns | 160.7 | 159.3 | 160.9 | the same |
+| offset_mv, two seeded samples | comparator_offset | sigma ≤ 18 mV over 30 samples | 4.38, 1.63 | 4.38, 3.38 | 5.38, 3.38 | schematic, 2 seeded samples a corner by hand (the row takes 30) |
+| plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.90 | 1.00 | 0.85 | the same |
+| hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.25 | -0.25 | -0.25 | the same |
+| latch_resolution (own, margin of the latch time over the slowest decision within 1 mV of the trip point) | comparator_offset | ≥ 0 ns | 160.6 | 159.1 | 160.8 | the same |
 | quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 0 | 0 | 0 | schematic, hand run at the three corners |
 | latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 30.2 | 32.9 | 24.0 | the same |
+| vmid_level (own) | quantizer_levels | 300 to 600 mV | 424 | 431 | 408 | the same |
 | hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | the same |
-| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 0.91 | 0.01 | 4.32 | the same |
+| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 0.91 | 0.08 | 4.31 | the same |
 | hold_after_clock (own) | quantizer_levels | ≥ 0 ns | 0.275 | 0.454 | 0.196 | the same |
-| reset_settling (own) | quantizer_levels | ≤ 1 mV | 12.3 (open) | 30.1 (open) | 6.5 (open) | the same |
-| plate_range (own) | quantizer_levels | ≥ 0 mV | 11.3 | 2.6 | 26.7 | the same |
+| reset_settling (own) | quantizer_levels | ≤ 1 mV | 8.8 (open) | 25.8 (open) | 4.4 (open) | the same |
+| plate_range (own, from the sample to the plates' return to the taps) | quantizer_levels | ≥ 0 mV | 13.9 | 17.2 | 19.9 | the same |
 | bias_startup (from VDD at 90% to every current in its band) | bias_startup | ≤ 20 us | 0 | 0 | 0 | schematic, hand run |
 | mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | not finished (open) | not finished (open) | integrator1 extracted, hand run at typical |
 | supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.3 | | | the same |
-| sndr_peak | model | ≥ 78 dB | 86.0 | staircase failed (open) | 87.0 | model, hand run of the model bench |
-| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 84.6 (open) | | 90.3 | the same |
-| dynamic_range_stretch (printed only) | model | ≥ 86 dB | 86.7 | | 83.9 | the same |
+| sndr_peak | model | ≥ 78 dB | 86.0 | 82.8 | 87.0 | model, hand runs of the model bench (slow with the 4 um tap switches, typical and fast with 2 um) |
+| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 84.6 (open) | 80.5 (open) | 90.3 | the same |
+| dynamic_range_stretch (printed only) | model | ≥ 86 dB | 86.7 | 77.8 | 83.9 | the same |
 
 The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py): each opamp's gain, bandwidth and fitted delay from its loop bench, its output limits from the same bench, seven DAC units from seeded element runs and seven trip points from a seeded staircase of the quantizer, on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source. modulator_dc runs the same model, with the nominal DAC element and quantizer and without its noise source, beside each transistor run, and fails when the two code spreads differ by more than 30% of the model's.
 
-In the hand run at typical the transistors read a mean code of 5.2500 at +FS/2 with a code spread of 0.433, and drew 112.3 uA. That run took 5,297 CPU s with 596 accepted points a clock, 27% of its points rejected, so it outlasts the bench's 25-minute time-out. At the slow corner the quantizer staircase of the model's block runs found comparator 2 tripping more than 30 mV below its window, and the model bench stopped there. The model in that run came before the opamp output limits, so it wound up through the open-loop reset.
+In the hand run at typical the transistors read a mean code of 5.2500 at +FS/2 with a code spread of 0.433, and drew 112.3 uA. That run took 5,297 CPU s with 596 accepted points a clock, 27% of its points rejected, so it outlasts the bench's 25-minute time-out. The model in that run came before the opamp output limits, so it wound up through the open-loop reset, and its model reference at slow stopped in the quantizer staircase before the tap switches were widened to 4 um.
 
 The logic rows hold their own corners and run once.
 

@@ -20,7 +20,7 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The sources changed in this revision (the clock generator, the comparator, the comparator benches, the model's seeded block runs and opamp delays and limits, the bias start-up bench and the sel reset) have not yet been through a whole CI run. The figures of the rows they touch come from the hand runs named below, each a `signoff sim` of signoff/nitdsm.toml on the sources of commit the present commit's parent. The other rows keep the figures of the clean-clone CI run of ec23397, whose blocks are unchanged. integrator1 is simulated as its extracted layout (Magic's netlist with the parallel fingers of each device merged, `make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The sources changed in this revision (the clock generator, the comparator, the comparator benches, the model's seeded block runs and opamp delays and limits, the bias start-up bench and the sel reset) have not yet been through a whole CI run. The figures of the rows they touch come from the hand runs named below, each a `signoff sim` of signoff/nitdsm.toml on the sources of commit d4c9c6b (2 um tap switches) or of the commit that widened them to 4 um, as the table says. The comparator and quantizer rows come from the 4 um runs. The other rows keep the figures of the clean-clone CI run of ec23397, whose blocks are unchanged. integrator1 is simulated as its extracted layout (Magic's netlist with the parallel fingers of each device merged, `make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | typical | slow | fast | Netlist, run |
 |---|---|---|---|---|---|---|

@@ -31,9 +31,9 @@ The sources changed in this revision (the clock generator, the comparator, the c
 | int2_pm | int2_loop | ≥ 45 deg | 79.5 | 87.3 | 71.3 | schematic, CI of ec23397 |
 | int2_pm_cm | int2_loop | ≥ 45 deg | 76.6 | 78.6 | 76.1 | the same |
 | int2 pair, tail, output margins (own) | int2_loop | ≥ 0 mV | 314, 243, 319 | 252, 163, 287 | 384, 308, 339 | the same |
-| summer_pm | summer_loop | ≥ 45 deg | 67.8 | 73.7 | 59.1 | schematic, hand run at slow and fast with the new quantizer as load; typical from CI of ec23397 |
-| summer_pm_cm | summer_loop | ≥ 45 deg | 63.8 | 69.0 | 58.6 | the same |
-| summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.26 | 0.15 | 0.02 | the same |
+| summer_pm | summer_loop | ≥ 45 deg | 66.8 | 73.7 | 59.1 | schematic, hand runs with the new quantizer as load |
+| summer_pm_cm | summer_loop | ≥ 45 deg | 63.5 | 69.0 | 58.6 | the same |
+| summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.32 | 0.15 | 0.02 | the same |
 | offset_mv, two seeded samples | comparator_offset | sigma ≤ 18 mV over 30 samples | 4.38, 1.63 | 4.38, 3.38 | 5.38, 3.38 | schematic, 2 seeded samples a corner by hand (the row takes 30) |
 | plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.90 | 1.00 | 0.85 | the same |
 | hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.25 | -0.25 | -0.25 | the same |

@@ -20,7 +20,8 @@ xload3 d3 d3 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * the ramp alone cannot show that the start-up branch works. A second generator on its own
 * supply has its core held off at ng, and only its start-up branch can then draw current
 * through its mirrors.
-vheld_supply held_vdd 0 {vdd}
+vheld_supply held_source 0 pwl(0 0 {tramp} {vdd})
+rheld held_source held_vdd 2
 xheld held1 held2 held3 held_vdd 0 bias
 vhold xheld.ng 0 0
 vh1 held1 hd1 0
@@ -52,39 +53,26 @@ meas tran held1_final avg i(vh1) from=50u to=60u
 meas tran held2_final avg i(vh2) from=50u to=60u
 meas tran held3_final avg i(vh3) from=50u to=60u
 
-* timed from VDD at 90% to the last moment that any current is outside its band
+* Timed from VDD at 90% to the last moment that a current is outside its band, in the ramped
+* generator or, below its band, in the held-off one. A current still outside at the end of the
+* run gives the run's length from VDD at 90%, a lower bound that fails the row.
 let vdd90 = 0.9 * vecmax(v(vsup))
 meas tran vdd_up when v(vdd)=$&vdd90 rise=1
 let outside1 = (i(vm1) lt low * design1) or (i(vm1) gt high * design1)
 let outside2 = (i(vm2) lt low * design2) or (i(vm2) gt high * design2)
 let outside3 = (i(vm3) lt low * design3) or (i(vm3) gt high * design3)
-let outside = outside1 or outside2 or outside3
+let held_below = (i(vh1) lt low * design1) or (i(vh2) lt low * design2) or (i(vh3) lt low * design3)
+let outside = outside1 or outside2 or outside3 or held_below
 let last = length(outside) - 1
 if outside[last] gt 0
   let last_outside = time[last]
-  echo "Error: a bias current ends outside its band of $&low to $&high times its design value"
+  echo "note: a bias current of the ramped or the held-off generator is outside its band at the end of the run"
 else
   meas tran last_outside when outside=0.5 fall=last
 end
 let settle = last_outside - vdd_up
 if settle lt 0
   let settle = 0
-end
-
-* final currents
-if (ibias1_final lt low * design1) or (ibias1_final gt high * design1)
-  echo "Error: ibias1 ends outside its band"
-end
-if (ibias2_final lt low * design2) or (ibias2_final gt high * design2)
-  echo "Error: ibias2 ends outside its band"
-end
-if (ibias3_final lt low * design3) or (ibias3_final gt high * design3)
-  echo "Error: ibias3 ends outside its band"
-end
-
-* held off, the start-up branch alone must drive each mirror at least to its band
-if (held1_final lt low * design1) or (held2_final lt low * design2) or (held3_final lt low * design3)
-  echo "Error: with the core held off, the start-up branch drives a mirror below its band"
 end
 
 let ibias1_ua = ibias1_final * 1e6

@@ -180,13 +180,16 @@ end
 let hold_after_clock_ns = 1e9*hold_after
 let reset_settle_mv = 1000*settle
 
-* floating plates, from each sample (fall of lc) to the plates' return to the taps (rise of lt)
+* Floating plates, from the moment lc is off to the moment lt starts to turn on, both at 10% of
+* VDD. At the half-way point of lt the edge's feedthrough lifts a plate by about 30 mV for a
+* fraction of a nanosecond, and how much of it the time points caught changed with the tolerance.
+let voff = 0.1*v(vdd)[0]
 let plate_high = 0
 let plate_low = v(vdd)[0]
 let k = 3
 while k le 11
-  meas tran tfloat when v(xquant.lc)=$&vhalf fall=$&k
-  meas tran tdock when v(xquant.lt)=$&vhalf rise=$&k
+  meas tran tfloat when v(xquant.lc)=$&voff fall=$&k
+  meas tran tdock when v(xquant.lt)=$&voff rise=$&k
   meas tran plate_top max v(xquant.xcomp1.pp) from=$&tfloat to=$&tdock
   meas tran plate_bottom min v(xquant.xcomp1.pp) from=$&tfloat to=$&tdock
   let plate_high = max(plate_high, plate_top)

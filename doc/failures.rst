@@ -411,20 +411,23 @@ The clock generator made each comparator phase from an rppd delay into a cap_cmi
    * - Generator
      - Accepted points
      - Rejected points
+     - Iterations
      - Points a clock
-     - Elapsed s
-   * - RC delays, largest step 1 ns
+     - CPU s
+   * - RC delays, largest step 1 ns (commit a91c00e)
      - 8,242
      - 2,112
+     - 35,350
      - 745
-     - 54.9
-   * - gate delays, largest step 5 ns
-     - 6,855
-     - 2,569
+     - 106.4
+   * - gate delays, largest step 5 ns (commit a86ba81)
+     - 6,848
+     - 2,577
+     - 35,726
      - 620
-     - 123.5
+     - 158.4
 
-The first run had the machine to itself and the second shared it with eight other ngspice runs, so the elapsed times are not a fair comparison of CPU time. The new generator and comparator have about 250 more devices than the old ones, most of them in the delay chain.
+Both runs were made side by side on the same machine, which was shared with other ngspice runs, and the CPU seconds are ngspice's analysis time from ``rusage everything``. The gate delays took fewer points but as many Newton iterations, and each iteration cost more, because the new generator and comparator have about 250 more devices than the old ones, most of them in the delay chain. The gain of the new generator lies in the runs that it lets finish (the modulator at the slow corner, and the looser tolerance of the modulator bench), not in the quantizer bench's CPU time.
 
 Latch tails held at vmid through the tracking phase
 ---------------------------------------------------
@@ -446,10 +449,63 @@ Clock edges after a long step
 
 With a largest step of 20 ns, and at one corner also with 10 ns, quantizer_levels stopped with "timestep too small" at the rising edge of clk after a quiet half clock, with ngspice naming vrefp. A tenth of a nanosecond of shift in the first edge, or the ladder's rppd segments replaced by ideal resistors in a trial copy, let the same deck run to its end, and a clock from a smooth source without breakpoints stopped in the same way. The cause inside the kit's resistor model was not found. quantizer_levels, comparator_offset and the quantizer staircase of the block runs take a largest step of 5 ns, with which they ran to their end at the three corners.
 
+Looser tolerances for the modulator run
+---------------------------------------
+
+A transistor run of modulator_dc at the project's reltol of 1e-4 takes about 580 accepted points a clock, and a whole run about 88 CPU minutes, against the 25 that CI can give it. Looser settings were tried on 20-clock decks (12 us of reset, then 20 clocks at +FS/2, the deck of modulator_dc with a shorter stop, sources of commit a86ba81), and accepted only if the codes after the reset release equal those of the tighter run at the typical and the slow corners. The decks ran side by side with up to ten other ngspice runs, and the CPU seconds are ngspice's analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol, reltol, largest step
+     - Corner
+     - CPU s
+     - Points a clock
+     - Result
+   * - 1, 1e-4, 5 ns
+     - typical, slow
+     - 1,646, 1,694
+     - 1,184, 1,224
+     - reference codes
+   * - 7, 1e-4, 5 ns
+     - typical, slow, fast
+     - 856, 886, 892
+     - 581, 600, 555
+     - the reference codes at typical and slow
+   * - 7, 3e-4, 5 ns
+     - typical, slow, fast
+     - 594, 594, 604
+     - 387, 394, 375
+     - the last three of 20 codes differ at typical
+   * - 7, 5e-4, 5 ns
+     - fast
+     - 337
+     -
+     - stopped at 12.14 us
+   * - 7, 1e-3, 5 ns
+     - typical, slow, fast
+     - 370, 367, 359
+     - 239, 238, 232
+     - the reference codes at typical and slow, stopped at 17.35 us at fast
+   * - 7, 1e-3, 10 ns
+     - typical, slow, fast
+     -
+     -
+     - stopped at 5.31, 2.77 and 16.38 us
+
+Whole-length runs at 1e-3 also stopped at the typical corner, at 52.5 us (+FS/2) and 42.7 us (-FS/2). Every stop after the supply ramp lay within 0.6 ns of the start of a rising clock edge, while clk rose through the clock generator's first inverter and nothing else in the circuit moved, either with "timestep too small, cause unrecorded" or with no message after 1,212 Newton iterations at one time point. The cause was not found. The modulator bench keeps the project's reltol of 1e-4 with trtol 7 and a largest step of 5 ns, so its runs outlast the CI's 25 minutes.
+
+The quantizer_levels bench read every level at the three corners with reltol 3e-4 and 1e-3 as well, but its figure of the floating plates moved with the tolerance. The plates' worst distance inside the rails was 13.9, 17.2 and 19.9 mV at typical, slow and fast with 1e-4, -22.1, -30.4 and -2.2 mV with 3e-4, and -17.1, -27.4 and 5.3 mV with 1e-3, because the voltage of a floating node drifts by the Newton tolerance at each step. The quantizer's benches keep 1e-4.
+
 Reset chain that propagated at the rising edge
 ----------------------------------------------
 
 A chain of ten plain delay cells from l carried the rise of l through all ten cells as well as its fall, so the rising edge drew about 150 more time points a clock in quantizer_levels. Each stage is now a delay cell and an or gate that also takes l, so the chain rises at once and only the fall of l travels through it.
+
+Shorter reset chain
+-------------------
+
+A chain of six delay cells from l, without the or gates, was tried to cut the devices and the time points of the falling edge. lm then lasted about 2.5 ns at the typical corner, and quantizer_levels at the slow corner read one level wrong, with x and y 85.4 mV from vmid as lm opened (25.8 mV with the ten-stage chain). The chain stays at ten stages with their or gates.
 
 Mid taps not reached at the slow corner
 ---------------------------------------

@@ -4,74 +4,128 @@ from nitdsm import blocks, loopfilter
 from nitdsm.smallsignal import MeasurementError
 
 
-def staircase_log(trips, levels, high=1.2, missing=()):
+def comparator_levels(centre, trip):
+    # a start clock below the centre, a climb in steps to the first 1, and a second climb from
+    # below that step in halves, each rising from a clock decided 0
+    step, resolution = blocks.TRIP_STEP, blocks.TRIP_RESOLUTION
+    start = centre - 2 * step
+    levels = [start]
+    while start > trip and start > centre - blocks.TRIP_WINDOW - step:
+        start -= 3 * step
+        levels.append(start)
+    level = start
+    while level <= trip and level < centre + blocks.TRIP_WINDOW:
+        level += step
+        levels.append(level)
+    if level <= trip:
+        return levels
+    level -= step
+    levels.append(level - 2 * resolution)
+    levels.append(level)
+    while level <= trip:
+        level += resolution
+        levels.append(level)
+    return levels
+
+
+def search_log(trips, high=1.2, missing=(), start=(), limit=100, extra=()):
+    levels = [blocks.low_level()] * blocks.IDLE_CLOCKS
+    for centre, trip in zip(blocks.trip_centres(), trips):
+        levels += comparator_levels(centre, trip)
+    levels = (levels + list(extra))[:limit]
     lines = []
     for m, level in enumerate(levels):
         if m in missing:
             continue
         bits = [high if level > trip else 1e-7 for trip in trips]
-        lines.append(f"bits {m} " + " ".join(f"{bit:g}" for bit in bits))
+        if m in start:
+            bits = [high] * 7
+        lines.append(f"clock {m} {level:g} " + " ".join(f"{bit:g}" for bit in bits))
     lines.append(f"vhalf {high / 2:g}")
     return "\n".join(lines) + "\n"
 
 
+def nominal_trips():
+    return [0.95 * nominal for nominal in loopfilter.thresholds()]
+
+
 def test_trip_points_known_answer():
-    levels = blocks.trip_levels()
     trips = [0.93 * nominal + 1e-3 for nominal in loopfilter.thresholds()]
-    found = blocks.trip_points(staircase_log(trips, levels), levels)
+    found = blocks.trip_points(search_log(trips))
     for got, wanted in zip(found, trips):
-        assert abs(got - wanted) <= blocks.TRIP_STEP / 2
+        assert abs(got - wanted) <= blocks.TRIP_RESOLUTION / 2
 
 
-def test_trip_points_in_parts():
-    trips = [0.93 * nominal + 1e-3 for nominal in loopfilter.thresholds()]
-    found = []
-    for part in blocks.QUANTIZER_PARTS:
-        levels = blocks.trip_levels(part)
-        found += blocks.trip_points(staircase_log(trips, levels), levels, part)
-    assert sorted(k for part in blocks.QUANTIZER_PARTS for k in part) == list(range(7))
-    assert len(found) == 7
+def test_trip_points_near_the_window_edges():
+    centres = blocks.trip_centres()
+    trips = [centre + offset for centre, offset in zip(centres, (-29e-3, -13e-3, -7e-3, 0.5e-3, 5e-3, 17e-3, 29e-3))]
+    found = blocks.trip_points(search_log(trips))
     for got, wanted in zip(found, trips):
-        assert abs(got - wanted) <= blocks.TRIP_STEP / 2
+        assert abs(got - wanted) <= blocks.TRIP_RESOLUTION / 2
 
 
 def test_the_idle_clocks_are_not_read_as_a_trip():
-    # comparator 4 trips just above 0 V, and an idle clock at 0 V after start-up decided high
-    levels = blocks.trip_levels()
-    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    # comparator 4 trips just above 0 V, and every comparator decided high in the clocks after start-up
+    trips = nominal_trips()
     trips[3] = 3e-3
-    log = staircase_log(trips, levels).replace("bits 0 1.2 1.2 1.2 1e-07", "bits 0 1.2 1.2 1.2 1.2")
-    assert "bits 0 1.2 1.2 1.2 1.2 " in log
-    found = blocks.trip_points(log, levels)
-    assert abs(found[3] - trips[3]) <= blocks.TRIP_STEP / 2
+    found = blocks.trip_points(search_log(trips, start=range(blocks.IDLE_CLOCKS)))
+    assert abs(found[3] - trips[3]) <= blocks.TRIP_RESOLUTION / 2
+
+
+def test_a_decision_after_a_fall_is_not_counted():
+    # comparator 4 decides 1 below its trip point one clock after a higher level
+    trips = nominal_trips()
+    log = search_log(trips, extra=(trips[3] + 5e-3, trips[3] - 0.5e-3))
+    lines = log.splitlines()
+    fields = lines[-2].split()
+    fields[3 + 3] = "1.2"
+    lines[-2] = " ".join(fields)
+    found = blocks.trip_points("\n".join(lines))
+    assert abs(found[3] - trips[3]) <= blocks.TRIP_RESOLUTION / 2
+
+
+def test_a_comparator_that_turns_twice_fails():
+    # the same decision as above, after a rise from a clock decided 0, is counted
+    trips = nominal_trips()
+    log = search_log(trips, extra=(trips[3] - 5e-3, trips[3] - 0.5e-3))
+    lines = log.splitlines()
+    fields = lines[-2].split()
+    fields[3 + 3] = "1.2"
+    lines[-2] = " ".join(fields)
+    with pytest.raises(MeasurementError, match="comparator 4 does not trip once"):
+        blocks.trip_points("\n".join(lines))
 
 
 def test_trip_points_keep_comparator_order():
     # a comparator that trips where its neighbour should is not read as that neighbour
-    levels = blocks.trip_levels()
-    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    trips = nominal_trips()
     trips[0], trips[1] = trips[1], trips[0]
-    with pytest.raises(MeasurementError):
-        blocks.trip_points(staircase_log(trips, levels), levels)
+    with pytest.raises(MeasurementError, match="comparator 1 does not trip once inside its window"):
+        blocks.trip_points(search_log(trips))
 
 
 def test_trip_outside_window_fails():
-    levels = blocks.trip_levels()
-    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    trips = nominal_trips()
     trips[6] = 0.30
+    with pytest.raises(MeasurementError, match="comparator 7 does not trip once inside its window"):
+        blocks.trip_points(search_log(trips))
+
+
+def test_an_unfinished_search_fails():
     with pytest.raises(MeasurementError):
-        blocks.trip_points(staircase_log(trips, levels), levels)
+        blocks.trip_points(search_log(nominal_trips(), limit=30))
 
 
 def test_trip_points_missing_or_garbled_fail():
-    levels = blocks.trip_levels()
-    trips = [0.95 * nominal for nominal in loopfilter.thresholds()]
+    trips = nominal_trips()
     with pytest.raises(MeasurementError):
-        blocks.trip_points(staircase_log(trips, levels, missing={5}), levels)
+        blocks.trip_points(search_log(trips, missing={5}))
     with pytest.raises(MeasurementError):
-        blocks.trip_points(staircase_log(trips, levels).replace("vhalf", "half"), levels)
+        blocks.trip_points(search_log(trips).replace("vhalf", "half"))
     with pytest.raises(MeasurementError):
-        blocks.trip_points("", levels)
+        blocks.trip_points(search_log(trips).replace("clock 3 ", "clock 3 0.1 "))
+    with pytest.raises(MeasurementError):
+        blocks.trip_points("")
 
 
 def test_figures_read_and_refuse():
@@ -137,5 +191,5 @@ def test_each_base_seed_draws_its_own_elements_and_quantizer():
 def test_the_notes_name_the_seeds_or_say_there_was_no_mismatch():
     assert blocks.seed_notes(blocks.seeds(1)) == [
         "ru1 to ru7: one seeded DAC element run each with the kit's mismatch, seeds 1 2 3 4 5 6 7",
-        "threshold1 to threshold7: quantizer staircase with the kit's mismatch, seed 8"]
+        "threshold1 to threshold7: quantizer search with the kit's mismatch, seed 8"]
     assert "no mismatch" in blocks.seed_notes(None)[0]

@@ -13,14 +13,15 @@ REFERENCE = 0.6
 VIRTUAL_GROUND = 0.4
 BAND = (20.0, 24e3)
 
-# Quantizer staircase: each comparator is read at eleven levels around 0.95 of its nominal trip
-# point, because the runs at the three corners found the trip points 4 to 9% inside the nominal ones.
+# Quantizer trip points: each comparator is searched around 0.95 of its nominal trip point, because
+# the runs at the three corners found the trip points 4 to 9% inside the nominal ones, within a
+# window of 30 mV to either side.
 TRIP_CENTRE = 0.95
+TRIP_WINDOW = 30e-3
 TRIP_STEP = 6e-3
-TRIP_STEPS = 11
+TRIP_RESOLUTION = 2e-3
+TRIP_CLOCKS = 100
 IDLE_CLOCKS = 2
-# the staircase runs as two decks side by side, each over its own comparators' windows
-QUANTIZER_PARTS = ((0, 1, 2, 3), (4, 5, 6))
 FIRST_EDGE = 20e-9
 READ_AFTER_EDGE = 0.5e-9 + 162.8e-9
 
@@ -29,7 +30,7 @@ SEL_EDGE = 150e-12
 SEL_STEP_TIME = 20e-9
 
 # The kit's mismatch sections of each corner library. The DAC elements and the quantizer are
-# drawn with seeds of their own, and one quantizer draw serves both staircase decks.
+# drawn with seeds of their own.
 MISMATCH_LIBRARY = re.compile(r"^(\.lib\s+\S*/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(?:_mismatch)?[ \t]*$",
                               re.M | re.I)
 SEED_OPTION = re.compile(r"^(\.option\s+seed=)(\d+)\b", re.M | re.I)
@@ -216,23 +217,27 @@ def run_element(header, netlist, folder, seed):
 
 # quantizer trip points
 
-def trip_levels(comparators=range(7)):
-    nominal = TRIP_CENTRE * loopfilter.thresholds()
-    levels = [0.0] * IDLE_CLOCKS
-    for k in comparators:
-        levels += [nominal[k] + (j - TRIP_STEPS // 2) * TRIP_STEP for j in range(TRIP_STEPS)]
-    return levels
+def trip_centres():
+    return TRIP_CENTRE * loopfilter.thresholds()
 
 
-def quantizer_deck(header, netlist, levels):
-    start = FIRST_EDGE + 162.8e-9
-    points = ["0 0"]
-    for m, level in enumerate(levels):
-        change = start + m * PERIOD
-        previous = levels[m - 1] if m else 0.0
-        points += [f"{change:.4e} {previous:.5f}", f"{change + 1e-9:.4e} {level:.5f}"]
-    stop = FIRST_EDGE + (len(levels) + 1) * PERIOD + 5e-9
-    reads = " ".join(f"{FIRST_EDGE + READ_AFTER_EDGE + (m + 1) * PERIOD:.5e}" for m in range(len(levels)))
+def low_level():
+    # the middle of the lowest code, below every comparator's window
+    thresholds = loopfilter.thresholds()
+    return thresholds[0] - (thresholds[1] - thresholds[0]) / 2
+
+
+# The comparators hold a memory of earlier clocks: at the slow corner a level 130 mV below the
+# probe, a clock earlier, moved the trip point by up to 12 mV against a level one step below it.
+# A decision therefore counts only where y rose to it by at most one step from a clock that the
+# comparator decided 0, as on a rising staircase. Each comparator in turn climbs in steps from a
+# start clock two steps below its centre until it decides 1, and then climbs again from below that
+# step by the resolution. A comparator's clocks come one after the other, since the clock before a
+# counted decision must lie inside its own window.
+def quantizer_deck(header, netlist):
+    reads = FIRST_EDGE + READ_AFTER_EDGE + PERIOD
+    stop = FIRST_EDGE + (TRIP_CLOCKS + 1) * PERIOD + 5e-9
+    tiny = 1e-6
     body = [
         "vdd vdd 0 {vdd}",
         "vrp refps 0 0.7",
@@ -244,7 +249,7 @@ def quantizer_deck(header, netlist, levels):
         f"vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 1n 1n {PERIOD / 2 - 1e-9:.5e} {PERIOD:.5e})",
         "rclk clks clk 100",
         "cclk clk 0 1p",
-        "vyd yd 0 pwl(" + "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4)) + ")",
+        f"vyd yd 0 dc {low_level():.6f}",
         "byp yps 0 v={vdd/2}+v(yd)/2",
         "bym yms 0 v={vdd/2}-v(yd)/2",
         "ryp yps yp 1k",
@@ -256,54 +261,152 @@ def quantizer_deck(header, netlist, levels):
         "xwc clkout 0 cparasitic c=30f",
         # the same solver and largest step as the quantizer_levels bench
         ".option klu",
-        f".tran 20n {stop:.5e} 0 5n",
         ".control",
-        "run",
-        f"compose reads values {reads}",
-        "let vhalf = v(vdd)[0] / 2",
-        "let m = 0",
-        "while m lt length(reads)",
-        "  let tread = reads[m]",
+        "save vdd therm1 therm2 therm3 therm4 therm5 therm6 therm7",
+        # compose would read "-0.39 -0.26" as one difference, so each element is set alone
+        "let centre = vector(7)",
     ]
-    body += [f"  meas tran b{k} find v(therm{k}) at=$&tread" for k in range(1, 8)]
+    body += [f"let centre[{k}] = {centre:.6f}" for k, centre in enumerate(trip_centres())]
     body += [
-        "  echo bits $&m " + " ".join(f"$&b{k}" for k in range(1, 8)),
+        "let decided = 0 * centre",
+        "let before = 0 * centre",
+        f"let level = {low_level():.6f}",
+        "let previous = level",
+        "let serving = -1",
+        "let m = 0",
+        f"let tread = {reads:.5e}",
+        "stop when time > $&tread",
+        f"tran 20n {stop:.5e} 0 5n",
+        "let vhalf = v(vdd)[0] / 2",
+        f"while m lt {TRIP_CLOCKS}",
+        "  let last = length(time) - 1",
+    ]
+    body += [f"  let b{k} = v(therm{k})[last]" for k in range(1, 8)]
+    body += [f"  let decided[{k - 1}] = b{k} gt vhalf" for k in range(1, 8)]
+    body += [
+        "  echo clock $&m $&level " + " ".join(f"$&b{k}" for k in range(1, 8)),
+        "  let next = level",
+        "  if serving ge 0",
+        "    let k = serving",
+        "    let d = decided[k]",
+        f"    if (level gt previous) and (level - previous lt {TRIP_STEP + tiny:g}) and (before[k] = 0)",
+        "      if d",
+        "        if (has_upper = 0) or (level lt upper)",
+        "          let upper = level",
+        "        end",
+        "        let has_upper = 1",
+        "      else",
+        "        if (has_lower = 0) or (level gt lower)",
+        "          let lower = level",
+        "        end",
+        "        let has_lower = 1",
+        "      end",
+        "    end",
+        "    let finished = 0",
+        "    if has_upper and has_lower",
+        f"      if upper - lower lt {TRIP_RESOLUTION + tiny:g}",
+        "        let finished = 1",
+        "      end",
+        "      if lower ge upper",
+        "        let finished = 1",
+        "      end",
+        "    end",
+        # climb in steps until the first counted 1, starting again lower when a start clock decides 1
+        "    if (finished = 0) and (has_upper = 0)",
+        "      if d",
+        f"        let next = level - {3 * TRIP_STEP:g}",
+        "      else",
+        f"        let next = level + {TRIP_STEP:g}",
+        "      end",
+        f"      if abs(next - centre[k]) gt {TRIP_WINDOW + TRIP_STEP + tiny:g}",
+        "        let finished = 1",
+        "      end",
+        "    end",
+        # narrow the bracket from below, after a start clock where the last clock does not lead up to the probe
+        "    if (finished = 0) and has_upper",
+        "      if has_lower",
+        f"        let target = lower + {TRIP_RESOLUTION:g}",
+        "      else",
+        f"        let target = upper - {TRIP_STEP:g}",
+        "      end",
+        f"      if (d = 0) and (target gt level) and (target - level lt {TRIP_STEP + tiny:g})",
+        "        let next = target",
+        "      else",
+        f"        let next = target - {2 * TRIP_RESOLUTION:g}",
+        "        if d",
+        f"          let next = min(next, level - {TRIP_STEP:g})",
+        "        end",
+        "      end",
+        f"      if centre[k] - next gt {TRIP_WINDOW + TRIP_STEP + tiny:g}",
+        "        let finished = 1",
+        "      end",
+        "    end",
+        "    if finished",
+        "      let serving = serving + 1",
+        "    end",
+        "  end",
+        f"  if (serving lt 0) and (m ge {IDLE_CLOCKS - 1})",
+        "    let serving = 0",
+        "    let finished = 1",
+        "  end",
+        "  if serving ge 7",
+        "    break",
+        "  end",
+        "  if (serving ge 0) and finished",
+        "    let has_upper = 0",
+        "    let has_lower = 0",
+        "    let upper = 0",
+        "    let lower = 0",
+        f"    let next = centre[serving] - {2 * TRIP_STEP:g}",
+        "  end",
+        "  let finished = 0",
+        "  let previous = level",
+        "  let before = decided",
+        "  let level = next",
+        "  alter vyd dc = $&level",
         "  let m = m + 1",
+        f"  let tread = tread + {PERIOD:.5e}",
+        "  delete all",
+        "  stop when time > $&tread",
+        "  resume",
         "end",
         "echo vhalf $&vhalf",
+        "rusage everything",
         ".endc",
     ]
-    return deck("quantizer trip points from a staircase of y", header, netlist, "\n".join(body),
+    return deck("quantizer trip points from rising searches of y", header, netlist, "\n".join(body),
                 ["spice/quantizer.spice"])
 
 
-def trip_points(log, levels, comparators=range(7)):
+def trip_points(log):
     half = re.search(r"^vhalf\s+(\S+)", log, re.M)
-    rows = {int(m): [float(v) for v in values.split()] for m, values in re.findall(r"^bits\s+(\d+)\s+(.+)$", log, re.M)}
-    if not half or sorted(rows) != list(range(len(levels))) or any(len(bits) != 7 for bits in rows.values()):
-        raise MeasurementError("the quantizer run did not print a bit vector at every level")
-    bits = [[value > float(half[1]) for value in rows[m]] for m in range(len(levels))]
+    rows = {int(m): [float(v) for v in values.split()] for m, values in re.findall(r"^clock\s+(\d+)\s+(.+)$", log, re.M)}
+    if (not half or not rows or sorted(rows) != list(range(len(rows))) or len(rows) <= IDLE_CLOCKS
+            or any(len(values) != 8 for values in rows.values())):
+        raise MeasurementError("the quantizer run did not print a level and a bit vector at every clock")
+    levels = [rows[m][0] for m in range(len(rows))]
+    bits = [[value > float(half[1]) for value in rows[m][1:]] for m in range(len(rows))]
     trips = []
-    for k in comparators:
-        nominal = TRIP_CENTRE * loopfilter.thresholds()[k]
-        # the idle clocks at the start only settle the quantizer, and their level can lie on a trip point
-        order = sorted(range(IDLE_CLOCKS, len(levels)), key=lambda m: levels[m])
-        states = [bits[m][k] for m in order]
-        first_high = states.index(True) if True in states else None
-        if first_high is None or first_high == 0 or not all(states[first_high:]) or any(states[:first_high]):
+    for k, centre in enumerate(trip_centres()):
+        # the idle clocks at the start only settle the quantizer
+        counted = [(levels[m], bits[m][k]) for m in range(IDLE_CLOCKS + 1, len(rows))
+                   if 0 < levels[m] - levels[m - 1] < TRIP_STEP + 1e-6 and not bits[m - 1][k]]
+        low = [level for level, high in counted if not high]
+        high = [level for level, high in counted if high]
+        if (not low or not high or max(low) >= min(high) or max(low) < centre - TRIP_WINDOW - 1e-6
+                or min(high) > centre + TRIP_WINDOW + 1e-6):
             raise MeasurementError(f"comparator {k + 1} does not trip once inside its window around "
-                                   f"{nominal * 1e3:.1f} mV")
-        below, above = levels[order[first_high - 1]], levels[order[first_high]]
-        if abs(below - nominal) > TRIP_STEPS // 2 * TRIP_STEP - 1e-9 and abs(above - nominal) > TRIP_STEPS // 2 * TRIP_STEP - 1e-9:
-            raise MeasurementError(f"comparator {k + 1} trips at the edge of its window")
-        trips.append((below + above) / 2)
+                                   f"{centre * 1e3:.1f} mV")
+        if min(high) - max(low) > TRIP_RESOLUTION + 1e-6:
+            raise MeasurementError(f"comparator {k + 1} was not resolved to {TRIP_RESOLUTION * 1e3:g} mV "
+                                   f"in {len(rows)} clocks")
+        trips.append((max(low) + min(high)) / 2)
     return trips
 
 
-def run_quantizer_part(header, netlist, folder, comparators):
-    levels = trip_levels(comparators)
-    log = run_deck(quantizer_deck(header, netlist, levels), folder)
-    return trip_points(log, levels, comparators)
+def run_quantizer(header, netlist, folder):
+    log = run_deck(quantizer_deck(header, netlist), folder)
+    return trip_points(log)
 
 
 # first-integrator noise
@@ -346,16 +449,15 @@ def end_capacitance(name, total):
 
 
 def corner_parameters(header, netlist, folder, corner, base_seed=1, mismatch=True):
-    # Without mismatch every DAC unit is the nominal element's and the staircase runs on the
+    # Without mismatch every DAC unit is the nominal element's and the search runs on the
     # nominal quantizer, as the transistor runs of the modulator have them.
     folder = Path(folder)
     drawn = seeds(base_seed) if mismatch else None
     quantizer_header = (mismatch_header(header, drawn["quantizer"], folder / "quantizer_header.spice") if mismatch
                         else header)
     # every block run has its own folder and ngspice process, so they run side by side
-    with ThreadPoolExecutor(4 + len(QUANTIZER_PARTS)) as pool:
-        quantizer = [pool.submit(run_quantizer_part, quantizer_header, netlist, folder / f"quantizer{index}", comparators)
-                     for index, comparators in enumerate(QUANTIZER_PARTS, 1)]
+    with ThreadPoolExecutor(5) as pool:
+        quantizer = pool.submit(run_quantizer, quantizer_header, netlist, folder / "quantizer")
         devices = pool.submit(run_devices, header, netlist, folder / "devices")
         dac = pool.submit(run_dac, header, netlist, folder / "dac")
         density = pool.submit(run_noise, header, netlist, folder / "noise")
@@ -366,7 +468,7 @@ def corner_parameters(header, netlist, folder, corner, base_seed=1, mismatch=Tru
     units = [element.result() for element in elements] or [dac["unit"]] * loopfilter.DAC_ELEMENTS
     if mismatch and len(set(units)) < len(units):
         raise MeasurementError(f"the seeded DAC element runs gave equal units {units}, so the kit's mismatch did not act")
-    trips = [trip for part in quantizer for trip in part.result()]
+    trips = quantizer.result()
     # The opamps are fitted against the passives as the kit gives them at this corner, so the
     # fit takes no RC scale of its own.
     measured = loopfilter.Design(**{name: devices[name] for name in loopfilter.Design.__dataclass_fields__})
@@ -411,5 +513,5 @@ def seed_notes(drawn):
     dac = drawn["dac"]
     return [f"ru1 to ru{len(dac)}: one seeded DAC element run each with the kit's mismatch, seeds "
             + " ".join(map(str, dac)),
-            f"threshold1 to threshold7: quantizer staircase with the kit's mismatch, seed {drawn['quantizer']}"]
+            f"threshold1 to threshold7: quantizer search with the kit's mismatch, seed {drawn['quantizer']}"]
 

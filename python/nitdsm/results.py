@@ -16,7 +16,7 @@ def source(folder):
         return ("the real-number model with its parameters from the block runs of the model bench at each corner "
                 "(make model-parameters, which runs ``signoff sim signoff/nitdsm.toml model`` at the typical, "
                 "slow and fast corners). The seven DAC units come from seeded element runs of the DAC and the "
-                "trip points from a seeded staircase of the quantizer, both with the kit's mismatch, and each "
+                "trip points from a seeded search of the quantizer, both with the kit's mismatch, and each "
                 "parameter file names its seeds")
     return f"the real-number model with the parameter files in {folder}, not from the block runs"
 

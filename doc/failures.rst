@@ -474,3 +474,60 @@ x and y must stand within 1 mV of each other and of vmid as lm opens (reset_sett
      - 25.8 mV (8.8 mV at typical, 4.4 mV at fast)
 
 The largest error belongs to the comparators at the extreme levels of quantizer_levels, whose x and y start the reset furthest from vmid, and it decays with a time constant of about 12 ns at the slow corner, several times the length of lm. The row stands open.
+
+Cost of the quantizer's block run
+---------------------------------
+
+The staircase of the model's block runs read each comparator at eleven levels 6 mV apart, in two decks of 46 and 35 clocks. In a model bench at the typical corner (``signoff sim signoff/nitdsm.toml model --corner typical``, schematic, quantizer seed 8) the two decks took 470 and 368 CPU s of the block runs' 929 CPU s, and the bench took 945 CPU s in all.
+
+A first search went round the seven comparators, one probe each in rising order with a clock at the lowest code before each round, so that every comparator had decided 0 in the clock before its probe. It reached 2 mV in 29 clocks at the typical corner and 37 at the slow corner, but at the slow corner its trip points lay up to 12 mV inside the staircase's. There the previous level of y, not only the previous decision, moves the trip point, since x and y keep part of their previous swing through the reset (Reset settling at the slow corner). In a trial deck at the slow corner comparator 6 decided 0 at 270 mV after clocks at 264 and 266 mV, and 1 once and 0 once after a clock at 137 mV.
+
+The block run now counts a decision only where y rose to it by at most 6 mV from a clock that the comparator decided 0, as on the staircase. Each comparator in turn climbs in 6 mV steps from 12 mV below 0.95 of its nominal trip point to its first counted 1, and climbs again from below that step in 2 mV steps. Runs of the quantizer deck of python/nitdsm/blocks.py with quantizer seed 8 on the schematic netlists gave, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Staircase, typical
+     - Search, typical
+     - Staircase, slow
+     - Search, slow
+   * - 1
+     - -387.9
+     - -389.9
+     - -399.9
+     - -397.9
+   * - 2
+     - -263.6
+     - -263.6
+     - -281.6
+     - -279.6
+   * - 3
+     - -127.3
+     - -127.3
+     - -127.3
+     - -129.3
+   * - 4
+     - -3.0
+     - -1.0
+     - -3.0
+     - -1.0
+   * - 5
+     - 139.3
+     - 141.3
+     - 145.3
+     - 143.3
+   * - 6
+     - 257.6
+     - 259.6
+     - 275.6
+     - 271.6
+   * - 7
+     - 387.9
+     - 389.9
+     - 399.9
+     - 397.9
+
+Every search bracket lies inside the staircase's bracket or meets it at one level. Comparator 6 at the slow corner differs by 4.0 mV, because the staircase decided 0 and the search 1 at 272.57 mV, both after a clock decided 0 at 266.57 mV. The search took 47 clocks and 455 CPU s at the typical corner (28,495 accepted points, 27% of the points rejected) and 50 clocks and 521 CPU s at the slow corner. The model bench at the typical corner with it took 542 CPU s, of which the quantizer took 449 CPU s.
+
+With reltol 1e-3 in the quantizer deck the search took 209 and 215 CPU s, and gave the same trip points at the typical corner, but moved comparators 1, 2 and 4 by 2 mV at the slow corner, so the deck keeps the header's 1e-4.

@@ -53,7 +53,7 @@ The sources changed in this revision (the clock generator, the comparator, the c
 | model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 84.6 (open) | 80.5 (open) | 90.3 | the same |
 | dynamic_range_stretch (printed only) | model | ≥ 86 dB | 86.7 | 77.8 | 83.9 | the same |
 
-The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py): each opamp's gain, bandwidth and fitted delay from its loop bench, its output limits from the same bench, seven DAC units from seeded element runs and seven trip points from a seeded staircase of the quantizer, on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source. modulator_dc runs the same model, with the nominal DAC element and quantizer and without its noise source, beside each transistor run, and fails when the two code spreads differ by more than 30% of the model's.
+The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py): each opamp's gain, bandwidth and fitted delay from its loop bench, its output limits from the same bench, seven DAC units from seeded element runs and seven trip points from a seeded search of the quantizer at 2 mV resolution, on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source. modulator_dc runs the same model, with the nominal DAC element and quantizer and without its noise source, beside each transistor run, and fails when the two code spreads differ by more than 30% of the model's.
 
 In the hand run at typical the transistors read a mean code of 5.2500 at +FS/2 with a code spread of 0.433, and drew 112.3 uA. That run took 5,297 CPU s with 596 accepted points a clock, 27% of its points rejected, so it outlasts the bench's 25-minute time-out. The model in that run came before the opamp output limits, so it wound up through the open-loop reset, and its model reference at slow stopped in the quantizer staircase before the tap switches were widened to 4 um.
 

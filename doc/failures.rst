@@ -495,7 +495,7 @@ A transistor run of modulator_dc at the project's reltol of 1e-4 takes about 580
 
 Whole-length runs at 1e-3 also stopped at the typical corner, at 52.5 us (+FS/2) and 42.7 us (-FS/2). Every stop after the supply ramp lay within 0.6 ns of the start of a rising clock edge, while clk rose through the clock generator's first inverter and nothing else in the circuit moved, either with "timestep too small, cause unrecorded" or with no message after 1,212 Newton iterations at one time point. The cause was not found. The modulator bench keeps the project's reltol of 1e-4 with trtol 7 and a largest step of 5 ns, so its runs outlast the CI's 25 minutes.
 
-The quantizer_levels bench read every level at the three corners with reltol 3e-4 and 1e-3 as well, but its figure of the floating plates moved with the tolerance. The plates' worst distance inside the rails was 13.9, 17.2 and 19.9 mV at typical, slow and fast with 1e-4, -22.1, -30.4 and -2.2 mV with 3e-4, and -17.1, -27.4 and 5.3 mV with 1e-3, because the voltage of a floating node drifts by the Newton tolerance at each step. The quantizer's benches keep 1e-4.
+The quantizer_levels bench read every level at the three corners with reltol 3e-4 and 1e-3 as well, but its figure of the floating plates moved with the tolerance. Judged from the half-way point of lc's fall to the half-way point of lt's rise, the plates' worst distance inside the rails was 13.9, 17.2 and 19.9 mV at typical, slow and fast with 1e-4, -22.1, -30.4 and -2.2 mV with 3e-4, and -23.7 and -32.2 mV at typical and slow with 3e-5. The worst point lay at the end of the window, where the rising edge of lt lifts a plate by about 30 mV through the tap switch's overlap for a fraction of a nanosecond, and how much of that spike the time points caught depended on the tolerance. plate_range now judges the plates from the moment lc is off to the moment lt starts to turn on, both at 10% of VDD, and reads 114.5, 120.1 and 109.7 mV at typical, slow and fast with 1e-4, and 117.2 and 109.3 mV at slow and fast with 3e-5. The spikes at the edges of lc and lt fall outside the floating phase and are not judged by any row.
 
 Reset chain that propagated at the rising edge
 ----------------------------------------------

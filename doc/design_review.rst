@@ -153,7 +153,7 @@ Findings
    * - DR28
      - serious against the specification
      - blocks.py copied one nominal DAC element into all seven units and took the trip points from a staircase with no mismatch, so element mismatch and comparator offsets never reached sndr_peak, and the test-mode recovery used an invented spread.
-     - The model bench runs seven DAC elements, each with the kit's mismatch sections and a seed of its own, and the quantizer staircase with the mismatch sections and one more seed. The parameter file names the seeds, and ``make test-mode`` recovers those units. The model reference of modulator_dc keeps the nominal element and quantizer, because its transistor run has no mismatch.
+     - The model bench runs seven DAC elements, each with the kit's mismatch sections and a seed of its own, and a trip-point search of the whole quantizer with the mismatch sections and one more seed (first a staircase of 6 mV steps, now a rising search to 2 mV in one run, doc/failures.rst). The parameter file names the seeds, and ``make test-mode`` recovers those units. The model reference of modulator_dc keeps the nominal element and quantizer, because its transistor run has no mismatch.
      - The parameter files of the model bench at typical, slow and fast (make model-parameters) hold seven distinct units and seven trip points, and sndr_peak comes from them (doc/sweep.rst). tests/test_blocks.py checks the mismatch header and the seeds, and doc/test_mode.rst names the element runs whose units it recovers.
    * - DR29
      - moderate

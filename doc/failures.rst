@@ -427,7 +427,7 @@ The clock generator made each comparator phase from an rppd delay into a cap_cmi
      - 620
      - 158.4
 
-Both runs were made side by side on the same machine, which was shared with other ngspice runs, and the CPU seconds are ngspice's analysis time from ``rusage everything``. The gate delays took fewer points but as many Newton iterations, and each iteration cost more, because the new generator and comparator have about 250 more devices than the old ones, most of them in the delay chain. The gain of the new generator lies in the runs that it lets finish (the modulator at the slow corner, and the looser tolerance of the modulator bench), not in the quantizer bench's CPU time.
+Both runs were made side by side on the same machine, which was shared with other ngspice runs, and the CPU seconds are ngspice's analysis time from ``rusage everything``. The gate delays took fewer points but as many Newton iterations, and each iteration cost more, because the new generator and comparator have about 250 more devices than the old ones, most of them in the delay chain. The gain of the new generator lies in the runs that it lets finish, not in CPU time: the whole modulator at the slow corner, which stopped at 76.1 us with the RC delays, ran to its end with the gate delays (77 to 84 CPU minutes a run at the three corners).
 
 Latch tails held at vmid through the tracking phase
 ---------------------------------------------------
@@ -452,7 +452,7 @@ With a largest step of 20 ns, and at one corner also with 10 ns, quantizer_level
 Looser tolerances for the modulator run
 ---------------------------------------
 
-A transistor run of modulator_dc at the project's reltol of 1e-4 takes about 580 accepted points a clock, and a whole run about 88 CPU minutes, against the 25 that CI can give it. Looser settings were tried on 20-clock decks (12 us of reset, then 20 clocks at +FS/2, the deck of modulator_dc with a shorter stop, sources of commit a86ba81), and accepted only if the codes after the reset release equal those of the tighter run at the typical and the slow corners. The decks ran side by side with up to ten other ngspice runs, and the CPU seconds are ngspice's analysis time.
+A transistor run of modulator_dc at the project's reltol of 1e-4 takes about 580 accepted points a clock, and a whole run 77 to 84 CPU minutes at the three corners, against the 25 that CI can give it. Looser settings were tried on 20-clock decks (12 us of reset, then 20 clocks at +FS/2, the deck of modulator_dc with a shorter stop, sources of commit a86ba81), and accepted only if the codes after the reset release equal those of the tighter run at the typical and the slow corners. The decks ran side by side with up to ten other ngspice runs, and the CPU seconds are ngspice's analysis time.
 
 .. list-table::
    :header-rows: 1

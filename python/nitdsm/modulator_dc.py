@@ -123,6 +123,7 @@ def model_reference(header, netlist, folder, corner, vin_fs, seed):
     # ngspice's transient is noiseless and its devices carry no mismatch, so the model runs without
     # its noise source and with the nominal DAC element and quantizer here
     folder.mkdir(parents=True, exist_ok=True)
+    blocks.NICENESS = 10
     values, drawn = blocks.corner_parameters(header, netlist, folder / "blocks", corner, mismatch=False)
     parameters = model_run.write_parameters(folder / "parameters.txt", values | {"noise_density": 0.0},
                                             blocks.seed_notes(drawn))

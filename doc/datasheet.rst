@@ -103,7 +103,7 @@ Performance
    * - references
      - Vrefp 0.7 V, Vrefn 0.1 V
 
-The table gives every row of the specification at each corner. Every row comes from the clean-clone CI run of commit ec23397. The transistor rows simulate integrator1 as its extracted layout, with the parallel fingers of each device merged, and every other block as its schematic. The model rows take their parameters from block runs at each corner, and the logic rows come from logic_bench, logic_reset and the flow script. A row marked open is listed in signoff/pending with its reason.
+The table gives every row of the specification at each corner. The rows come from the clean-clone CI run of commit b73bfaa, except the four rows of the whole modulator, which that run cuts at 15 minutes and which come from hand runs of modulator_dc on the same circuits (README). The transistor rows simulate integrator1 as its extracted layout, with the parallel fingers of each device merged, and every other block as its schematic. The model rows take their parameters from block runs at each corner, and the logic rows come from logic_bench, logic_reset and the flow script. A row marked open is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -116,15 +116,15 @@ The table gives every row of the specification at each corner. Every row comes f
      - Source
    * - peak SNDR in 24 kHz
      - at least 78 dB
-     - 87.2
-     - 84.3
-     - 87.1
+     - 86.7
+     - 83.7
+     - 86.4
      - model
    * - dynamic range (SNDR at -60 dBFS plus 60 dB, stretch row)
      - at least 86 dB
-     - 88.7
-     - 82.0
-     - 83.6
+     - 86.1
+     - 78.2
+     - 84.0
      - model
    * - first-integrator noise at 125 C, .noise estimate
      - at most 25 uV
@@ -140,45 +140,45 @@ The table gives every row of the specification at each corner. Every row comes f
      - extracted
    * - comparator offset sigma, 30 seeded samples
      - at most 18 mV
-     - 4.96
-     - 5.49
-     - 5.28
+     - 4.17
+     - 4.59
+     - 4.75
      - schematic
    * - mean code error at +FS/2
      - within 1.5 %FS
-     - 0.00
-     - void, open
-     - -0.06
+     - 0.000
+     - +0.056
+     - 0.000
      - extracted
    * - model against transistors at +FS/2
      - within 0.5 %FS
-     - 0.056
-     - void, open
-     - 0.112
+     - +0.056
+     - +0.056
+     - 0.000
      - model and extracted
    * - mean code error at -FS/2
      - within 1.5 %FS
-     - 0.00
+     - 0.000
      -
      -
      - extracted
    * - supply current, 1.2 V, 27 C
      - at most 250 uA
-     - 112.8
+     - 112.6
      -
      -
      - extracted
    * - INT2 and summer phase margins, differential and common mode
      - at least 45 deg
-     - 63.8 or more
-     - 69.2 or more
-     - 58.8 or more
+     - 63.5 or more
+     - 69.0 or more
+     - 58.5 or more
      - schematic
-   * - bias start-up to 90%
+   * - bias start-up, from VDD at 90% to every current in its band
      - at most 20 us
-     - 6.5
-     - 7.1
-     - 6.1
+     - 0
+     - 0
+     - 0
      - schematic
    * - logic bench failures, reset unknowns, router violations
      - 0
@@ -188,7 +188,7 @@ The table gives every row of the specification at each corner. Every row comes f
      - RTL and routed logic
    * - routed logic setup and hold slack, slow and fast Liberty with 5% derate
      - at least 0 ns
-     - 2.155 and 0.189
+     - 2.102 and 0.19
      -
      -
      - routed logic

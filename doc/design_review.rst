@@ -139,12 +139,12 @@ Findings
      - serious
      - The clock generator made every comparator phase from an rppd delay into a cap_cmim whose slow ramp crossed a weak receiver, and every stop traced at the slow corner and at looser tolerances lay at such a crossing. quantizer_levels at typical took 745 accepted points a clock.
      - Every phase comes from the two edges of clk through standard cells with rail-to-rail inputs: the rising edge samples, latches and opens the hold, and the falling edge closes the hold one delay cell after the logic's clock edge, then shorts the latch nodes, puts the plates on the taps and resets every node to vmid for a chain of ten delay and or-gate stages before the plates return to y. The latch works on its own nodes, cut from the coupling nodes while it regenerates, so the floating plates and the taps never see the latch swing.
-     - comparator_offset and quantizer_levels at the three corners by hand, with the rows latch_resolution, hold_after_clock and plate_range met and reset_settling open (signoff/pending). quantizer_levels at typical took 620 accepted points a clock. A modulator_dc run at typical finished by hand in 5,297 CPU s, and the runs at slow and fast were not finished (signoff/pending).
+     - comparator_offset and quantizer_levels at the three corners in CI, with the rows latch_resolution, hold_after_clock and plate_range met and reset_settling open (signoff/pending). quantizer_levels at typical took 620 accepted points a clock and 158 CPU s, against 745 and 106 CPU s with the RC delays (doc/failures.rst). modulator_dc at reltol 1e-4 ran to its end by hand at typical (both inputs), slow and fast in 4,643 to 5,022 CPU s with 572 to 610 accepted points a clock, and met mean_code, model_agreement, supply and function_typical at each corner (README). It outlasts CI's 15-minute time-out, so those rows stay open, and every looser tolerance tried stopped at a rising clock edge or changed the codes (doc/failures.rst).
    * - DR26
      - moderate
      - The latch tails touched only off devices from the fall of lm to the rise of l.
      - The tails leak to vmid through the same weak-inversion pair as x and y, and lm still sets them to vmid. Holding them at vmid through a switch until l rises made the latch a weak amplifier while x and y sat above vmid, and quantizer_levels read a wrong level (doc/failures.rst).
-     - quantizer_levels and comparator_offset at the three corners by hand. modulator_dc at slow was not finished.
+     - quantizer_levels and comparator_offset at the three corners in CI. modulator_dc at slow ran to its end by hand with the tails leaking to vmid (mean code +0.056 %FS).
    * - DR27
      - serious
      - The model's opamps dropped the delay fitted to each loop bench and put a lag at five times the frequency of a lead, so the model's loops were faster than the transistors'. Read by the opamp response bench of the model on the typical case of tests/cases, that model gave margins of 76.5, 114.6 and 70.2 degrees against the benches' 69.6, 79.5 and 67.8 (int1, int2, summer).

@@ -20,42 +20,59 @@ The loop filter is CIFF. An active-RC first integrator with rppd input and DAC r
 
 ## Results
 
-The sources changed in this revision (the clock generator, the comparator, the comparator benches, the model's seeded block runs and opamp delays and limits, the bias start-up bench and the sel reset) have not yet been through a whole CI run. The figures of the rows they touch come from the hand runs named below, each a `signoff sim` of signoff/nitdsm.toml on the sources of commit d4c9c6b (2 um tap switches) or of the commit that widened them to 4 um, as the table says. The comparator and quantizer rows come from the 4 um runs. The other rows keep the figures of the clean-clone CI run of ec23397, whose blocks are unchanged. integrator1 is simulated as its extracted layout (Magic's netlist with the parallel fingers of each device merged, `make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The figures of the first table come from the clean-clone CI run of commit b73bfaa (`bash .ci/run` with an empty HOME on an 8-core machine). integrator1 is simulated as its extracted layout (Magic's netlist with the parallel fingers of each device merged, `make extracted`), and every other block as its schematic. The limits are the specification's, and the rows of the project's own are marked. A row with samples gives the range over its 30 seeded samples. reset_settling and model_sqnr are not met, and stand in signoff/pending with the parts not built yet.
 
-| Row | Bench | Limit | typical | slow | fast | Netlist, run |
+| Row | Bench | Limit | typical | slow | fast | Netlist |
 |---|---|---|---|---|---|---|
-| int1_pm | int1_loop | ≥ 60 deg | 69.6 | 69.8 | 70.1 | integrator1 extracted, CI of ec23397 |
-| int1_pm_cm | int1_loop | ≥ 45 deg | 57.9 | 60.0 | 50.6 | the same |
-| int1_out_sat (own) | int1_loop | ≥ 0 mV | 222 | 196 | 232 | the same |
-| int1_noise (125 C, an estimate from .noise) | int1_noise | ≤ 25 uV | 15.9 | 16.7 | 15.0 | the same |
-| int2_pm | int2_loop | ≥ 45 deg | 79.5 | 87.3 | 71.3 | schematic, CI of ec23397 |
-| int2_pm_cm | int2_loop | ≥ 45 deg | 76.6 | 78.6 | 76.1 | the same |
-| int2 pair, tail, output margins (own) | int2_loop | ≥ 0 mV | 314, 243, 319 | 252, 163, 287 | 384, 308, 339 | the same |
-| summer_pm | summer_loop | ≥ 45 deg | 66.8 | 73.7 | 59.1 | schematic, hand runs with the new quantizer as load |
-| summer_pm_cm | summer_loop | ≥ 45 deg | 63.5 | 69.0 | 58.6 | the same |
-| summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.32 | 0.15 | 0.02 | the same |
-| offset_mv, two seeded samples | comparator_offset | sigma ≤ 18 mV over 30 samples | 4.38, 1.63 | 4.38, 3.38 | 5.38, 3.38 | schematic, 2 seeded samples a corner by hand (the row takes 30) |
-| plate_gain, every sample | comparator_offset | 0.6 to 1.4 | 0.90 | 1.00 | 0.85 | the same |
-| hysteresis, every sample | comparator_offset | ±5 mV | -0.25 to 0.25 | -0.25 | -0.25 | the same |
-| latch_resolution (own, margin of the latch time over the slowest decision within 1 mV of the trip point) | comparator_offset | ≥ 0 ns | 160.6 | 159.1 | 160.8 | the same |
-| quantizer_levels (own, wrong levels) | quantizer_levels | 0 | 0 | 0 | 0 | schematic, hand run at the three corners |
-| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 30.2 | 32.9 | 24.0 | the same |
-| vmid_level (own) | quantizer_levels | 300 to 600 mV | 424 | 431 | 408 | the same |
-| hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | the same |
-| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 0.91 | 0.08 | 4.31 | the same |
-| hold_after_clock (own) | quantizer_levels | ≥ 0 ns | 0.275 | 0.454 | 0.196 | the same |
-| reset_settling (own) | quantizer_levels | ≤ 1 mV | 8.8 (open) | 25.8 (open) | 4.4 (open) | the same |
-| plate_range (own, from the sample to the plates' return to the taps) | quantizer_levels | ≥ 0 mV | 13.9 | 17.2 | 19.9 | the same |
-| bias_startup (from VDD at 90% to every current in its band) | bias_startup | ≤ 20 us | 0 | 0 | 0 | schematic, hand run |
-| mean_code (+FS/2, clocks 65 to 320) | modulator_dc | ±1.5 %FS | 0.00 | not finished (open) | not finished (open) | integrator1 extracted, hand run at typical |
-| supply (1.2 V, 27 C) | modulator_dc | ≤ 250 uA | 112.3 | | | the same |
-| sndr_peak | model | ≥ 78 dB | 86.0 | 82.8 | 87.0 | model, hand runs of the model bench (slow with the 4 um tap switches, typical and fast with 2 um) |
-| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 84.6 (open) | 80.5 (open) | 90.3 | the same |
-| dynamic_range_stretch (printed only) | model | ≥ 86 dB | 86.7 | 77.8 | 83.9 | the same |
+| sndr_peak | model | ≥ 78 dB | 86.69 | 83.7 | 86.44 | model, parameters from the block runs at the corner |
+| int1_noise | int1_noise | ≤ 25 uV | 15.86 | 16.71 | 15.02 | integrator1 extracted |
+| int1_pm | int1_loop | ≥ 60 deg | 69.6 | 69.82 | 70.07 | integrator1 extracted |
+| offset_sigma | comparator_offset | ≤ 18 mV | 4.172 | 4.591 | 4.75 | schematic |
+| int1_pm_cm | int1_loop | ≥ 45 deg | 57.86 | 59.98 | 50.64 | integrator1 extracted |
+| int2_pm | int2_loop | ≥ 45 deg | 79.52 | 87.34 | 71.27 | schematic |
+| int2_pm_cm | int2_loop | ≥ 45 deg | 76.56 | 78.6 | 76.1 | schematic |
+| summer_pm | summer_loop | ≥ 45 deg | 66.78 | 73.48 | 58.72 | schematic |
+| summer_pm_cm | summer_loop | ≥ 45 deg | 63.5 | 68.97 | 58.51 | schematic |
+| bias_startup | bias_startup | ≤ 20 us | 0 | 0 | 0 | schematic |
+| sndr_peak_stretch (printed only) | model | ≥ 84 dB | 86.69 | 83.7 | 86.44 | model, parameters from the block runs at the corner |
+| dynamic_range_stretch (printed only) | model | ≥ 86 dB | 86.13 | 78.23 | 83.95 | model, parameters from the block runs at the corner |
+| int1_out_sat (own) | int1_loop | ≥ 0 mV | 222.2 | 195.8 | 232.4 | integrator1 extracted |
+| summer_pair_sat (own) | summer_loop | ≥ 0 mV | 307.3 | 245.8 | 374.6 | schematic |
+| summer_tail_sat (own) | summer_loop | ≥ 0 mV | 210.6 | 140.3 | 253.8 | schematic |
+| summer_out_sat (own) | summer_loop | ≥ 0 mV | 84.58 | 52.79 | 102.4 | schematic |
+| summer_cx_residual (own) | summer_loop | ≤ 1 % | 0.3215 | 0.1606 | 0.02425 | schematic |
+| int2_pair_sat (own) | int2_loop | ≥ 0 mV | 314.3 | 251.7 | 384.2 | schematic |
+| int2_tail_sat (own) | int2_loop | ≥ 0 mV | 243 | 162.8 | 307.7 | schematic |
+| int2_out_sat (own) | int2_loop | ≥ 0 mV | 319.4 | 286.8 | 338.9 | schematic |
+| quantizer_levels (own) | quantizer_levels | ≤ 0 | 0 | 0 | 0 | schematic |
+| latch_overshoot (own) | quantizer_levels | ≤ 50 mV | 30.16 | 32.85 | 23.95 | schematic |
+| hold_margin (own) | quantizer_levels | ≥ 300 mV | 600 | 540 | 660 | schematic |
+| vmid_level (own) | quantizer_levels | ≥ 300 and ≤ 600 mV | 423.5 | 431.2 | 408.1 | schematic |
+| tracking_droop (own) | quantizer_levels | ≤ 5 mV | 0.9064 | 0.0755 | 4.308 | schematic |
+| plate_gain (own) | comparator_offset | ≥ 0.6 and ≤ 1.4 | 0.8988 to 0.9056 (30 samples) |  |  | schematic |
+| hysteresis (own) | comparator_offset | ≥ -5 and ≤ 5 mV | -0.25 to 0.25 (30 samples) |  |  | schematic |
+| model_sqnr (own, -2 dBFS without noise) | model | ≥ 86 dB | 85.34 (open) | 81.14 (open) | 89.04 | model, parameters from the block runs at the corner |
+| latch_resolution (own) | comparator_offset | ≥ 0 ns | 160.4 to 160.8 (30 samples) |  |  | schematic |
+| reset_settling (own) | quantizer_levels | ≤ 1 mV | 8.825 (open) | 25.76 (open) | 4.418 (open) | schematic |
+| hold_after_clock (own) | quantizer_levels | ≥ 0 ns | 0.275 | 0.454 | 0.196 | schematic |
+| plate_range (own) | quantizer_levels | ≥ 0 mV | 114.5 | 120.1 | 109.7 | schematic |
 
-The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py): each opamp's gain, bandwidth and fitted delay from its loop bench, its output limits from the same bench, seven DAC units from seeded element runs and seven trip points from a seeded search of the quantizer at 2 mV resolution, on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source. modulator_dc runs the same model, with the nominal DAC element and quantizer and without its noise source, beside each transistor run, and fails when the two code spreads differ by more than 30% of the model's.
+The own rows of comparator_offset (plate_gain, hysteresis, latch_resolution) were judged at the typical corner in that run. Their figures in the same run's samples at the slow and fast corners lie inside their limits (plate_gain 0.994 to 1.010 and 0.847 to 0.857, hysteresis -0.25 to 1.25 mV and -0.25 to 0.25 mV, latch_resolution 157.6 to 159.5 ns and 160.8 to 161.2 ns), and the rows now name all three corners. With that change, `signoff sim signoff/nitdsm.toml comparator_offset --corner slow,fast --samples 30` judged all three rows met on the same figures.
 
-In the hand run at typical the transistors read a mean code of 5.2500 at +FS/2 with a code spread of 0.433, and drew 112.3 uA. That run took 5,297 CPU s with 596 accepted points a clock, 27% of its points rejected, so it outlasts the bench's 25-minute time-out. The model in that run came before the opamp output limits, so it wound up through the open-loop reset, and its model reference at slow stopped in the quantizer staircase before the tap switches were widened to 4 um.
+The model takes its parameters from block runs at the corner (python/nitdsm/blocks.py): each opamp's gain, bandwidth and fitted delay from its loop bench, its output limits from the same bench, seven DAC units from seeded element runs and seven trip points from a seeded search of the quantizer to 2 mV, on the extracted integrator1 and every other block's schematic. Each SNDR is a coherent tone of 2^14 clocks with a Hann window, with the first integrator's noise from .noise at the corner added as a seeded white source.
+
+### Whole modulator on transistors
+
+A transistor run of modulator_dc takes 77 to 84 CPU minutes, and CI cuts it at 15 minutes, so mean_code, model_agreement, supply and function_typical stand open in signoff/pending. The runs below were made by hand with the bench as it is (reltol 1e-4, trtol 7, a largest step of 5 ns), each a `signoff sim signoff/nitdsm.toml modulator_dc` of the circuits of commit a86ba81, which are those of b73bfaa, with the bench's time-out raised. The four ran side by side. Each mean code is taken over clocks 65 to 320 after the reset release. The model reference runs the same model with the nominal DAC element and quantizer and without its noise source, and the bench fails when the two code spreads differ by more than 30% of the model's. In these runs the reference took its trip points from the 6 mV staircase that the search has since replaced.
+
+| Corner | Input | Mean code | Error (%FS) | Model against transistors (%FS) | Code spread, transistors and model | Supply (uA) | CPU s | Accepted points a clock |
+|---|---|---|---|---|---|---|---|---|
+| typical | +FS/2 | 5.2500 | 0.000 | +0.056 | 0.433, 0.435 | 112.6 | 4,767 | 595 |
+| typical | -FS/2 | 1.7500 | 0.000 | -0.056 | 0.433, 0.435 | 112.5 | 4,767 | 594 |
+| slow | +FS/2 | 5.2539 | +0.056 | +0.056 | 0.435, 0.437 | 81.5 | 5,023 | 610 |
+| fast | +FS/2 | 5.2500 | 0.000 | 0.000 | 0.500, 0.476 | 176.4 | 4,643 | 572 |
+
+The limits are ±1.5 %FS (mean_code at every corner and function_typical), ±0.5 %FS (model_agreement) and 250 uA (supply, typical). Every looser solver setting tried either stopped at a rising clock edge or changed the codes of a 20-clock deck, and is recorded in doc/failures.rst.
 
 The logic rows hold their own corners and run once.
 
@@ -67,9 +84,23 @@ The logic rows hold their own corners and run once.
 | logic_hold | logic_flow | ≥ 0 ns | 0.19 | the same run |
 | logic_route | logic_flow | 0 violations | 0 | the same run |
 
-Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). The benches that hold the quantizer take KLU, because the sparse solver's first Newton step of the operating point gave NaN at 1.08 V and -40 C, and a largest time step of 5 ns, because longer steps through a quiet half clock stopped some runs at the next clock edge (doc/failures.rst). The modulator bench restores XSPICE's cut of trtol to the kit's 7 and takes the same 5 ns. The drawn integrator1 passed `signoff run signoff/integrator1.toml` in the CI run of ec23397 (zero DRC errors, an LVS match, int1_pm 69.6, 69.8 and 70.1 deg extracted, and both planted faults caught).
+Every bench runs with reltol 1e-4, the gear method and 1 aF from each node to ground (cshunt). The benches that hold the quantizer take KLU, because the sparse solver's first Newton step of the operating point gave NaN at 1.08 V and -40 C, and a largest time step of 5 ns, because longer steps through a quiet half clock stopped some runs at the next clock edge (doc/failures.rst). The modulator bench restores XSPICE's cut of trtol to the kit's 7 and takes the same 5 ns. The drawn integrator1 passed `signoff run signoff/integrator1.toml` in the CI run of b73bfaa (zero DRC errors, an LVS match, its spec rows and both planted faults caught).
 
-The modulator bench's time-out is 25 minutes, so that the whole CI can fit a 2-core machine. A whole CI run of these sources has not been made, and the CPU and wall times of the CI stand open in signoff/pending.
+### Run time
+
+The CI run of b73bfaa ended with SIGNOFF OPEN for nitdsm and SIGNOFF PASS for integrator1, and exit status 0. Its times come from `/usr/bin/time -v bash .ci/run`.
+
+| Part | Time |
+|---|---|
+| whole CI, wall | 43 min 6 s |
+| whole CI, CPU (user and system) | 9,735 s (162 min) |
+| pytest | 45 s |
+| nitdsm spec check, wall | 1,562 s |
+| nitdsm faults check, wall (four planted faults, all caught) | 852 s |
+| model bench, CPU a corner | 480 to 575 s |
+| modulator_dc, each of four runs | cut at 15 minutes |
+
+The CI stays inside 45 minutes of wall time and 200 CPU minutes on this machine, but not inside the aims of 30 minutes and 120 CPU minutes, and a transistor run of modulator_dc is three times the 25 CPU minutes it may take. Both stand open in signoff/pending.
 
 ## Use
 
@@ -101,7 +132,7 @@ The tests (pytest, then `signoff run` on each configuration in signoff/, then th
 | `make model` | builds the real-number model and its pulse bench with Verilator into build/model |
 | `make logic-bench` | the self-checking logic bench in Verilator (about 10 CPU seconds) |
 | `make logic-reset` | the reset test of the logic in Icarus Verilog (under 1 CPU second) |
-| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (the block runs of a corner side by side, one corner after another; a typical-corner model bench took about 5 minutes on a loaded machine) |
+| `make model-parameters` | the model's block runs at the three corners, into build/model/parameters (the block runs of a corner side by side, one corner after another; one corner took 8 to 9 minutes of wall time in the CI run of b73bfaa) |
 | `make sweep` | SNDR against input level from -100 to 0 dBFS from the model at each corner, into doc/sweep.rst and doc/sndr_level.png |
 | `make spectrum` | a 2^16-point spectrum at -1 dBFS from the model at each corner, and the NTF, into doc/spectrum.rst, doc/spectrum.png and doc/ntf.png |
 | `make test-mode` | the unit-weight procedure of the datasheet on the model with seeded units, into doc/test_mode.rst |

@@ -174,7 +174,7 @@ Findings
      - serious
      - The model would take opamp figures from the corner runs but keep the loop's RC values, driver delay and line delay nominal, so the 78 dB row would never see the RC spread.
      - The model takes every loop resistor and capacitor, the driver delay and the DAC line delay from block runs at the same corner.
-     - python/nitdsm/blocks.py runs the kit's rppd and cap_cmim at the loop's geometry, a DAC element with its resistor chain (DC and a step), a staircase of y through the quantizer, the three loop benches and int1_noise at the corner, and the model and modulator_dc benches take their parameters from it.
+     - python/nitdsm/blocks.py runs the kit's rppd and cap_cmim at the loop's geometry, a DAC element with its resistor chain (DC and a step), a rising search of y through the quantizer (first a staircase), the three loop benches and int1_noise at the corner, and the model and modulator_dc benches take their parameters from it.
    * - R3
      - serious
      - Scaling x1 or x2 cannot shrink y, whose size is set by the ladder thresholds.

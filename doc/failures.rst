@@ -449,6 +449,16 @@ Clock edges after a long step
 
 With a largest step of 20 ns, and at one corner also with 10 ns, quantizer_levels stopped with "timestep too small" at the rising edge of clk after a quiet half clock, with ngspice naming vrefp. A tenth of a nanosecond of shift in the first edge, or the ladder's rppd segments replaced by ideal resistors in a trial copy, let the same deck run to its end, and a clock from a smooth source without breakpoints stopped in the same way. The cause inside the kit's resistor model was not found. quantizer_levels, comparator_offset and the quantizer staircase of the block runs take a largest step of 5 ns, with which they ran to their end at the three corners.
 
+Start-up fault that voided its row
+----------------------------------
+
+With the start-up device removed, bias_startup printed "Error:" for a mirror below its band, and signoff voids a run on any error line, so the planted fault fault_startup gave no value instead of a failing one, and the CI of the previous submission failed. A current still outside its band at the end of the run now gives the run's length from VDD at 90% as the settle time, which fails the row, and the held-off generator is ramped like the other. With the fault the row reads 51 us at every corner, and 0 us without it.
+
+Model bench past its time-out
+-----------------------------
+
+In a clean-clone CI trial of commit feef4ac, which shared the machine with four hand runs of modulator_dc, the model bench did not finish within its 30 minutes at any corner. Its block runs were started with nice 10, meant to yield to a transistor run of modulator_dc, and the single quantizer search deck starved behind the other benches' runs. The block runs are now niced only as the model reference of modulator_dc, and the model bench took 8 to 9 minutes a corner in the next CI run.
+
 Looser tolerances for the modulator run
 ---------------------------------------
 

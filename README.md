@@ -63,7 +63,7 @@ The model takes its parameters from block runs at the corner (python/nitdsm/bloc
 
 ### Whole modulator on transistors
 
-A transistor run of modulator_dc takes 77 to 84 CPU minutes, and CI cuts it at 15 minutes, so mean_code, model_agreement, supply and function_typical stand open in signoff/pending. The runs below were made by hand with the bench as it is (reltol 1e-4, trtol 7, a largest step of 5 ns), each a `signoff sim signoff/nitdsm.toml modulator_dc` of the circuits of commit a86ba81, which are those of b73bfaa, with the bench's time-out raised. The four ran side by side. Each mean code is taken over clocks 65 to 320 after the reset release. The model reference runs the same model with the nominal DAC element and quantizer and without its noise source, and the bench fails when the two code spreads differ by more than 30% of the model's. In these runs the reference took its trip points from the 6 mV staircase that the search has since replaced.
+A transistor run of modulator_dc takes 77 to 84 CPU minutes, and CI cuts it at 15 minutes, so mean_code, model_agreement, supply and function_typical stand open in signoff/pending. The runs below were made by hand with the bench as it is (reltol 1e-4, trtol 7, a largest step of 5 ns), each a `signoff sim signoff/nitdsm.toml modulator_dc` of the circuits of commit a86ba81, which are those of b73bfaa, with the bench's time-out raised, on integrator1's extracted layout and every other block's schematic. The four ran side by side. Each mean code is taken over clocks 65 to 320 after the reset release. The model reference runs the same model with the nominal DAC element and quantizer and without its noise source, and the bench fails when the two code spreads differ by more than 30% of the model's. In these runs the reference took its trip points from the 6 mV staircase that the search has since replaced.
 
 | Corner | Input | Mean code | Error (%FS) | Model against transistors (%FS) | Code spread, transistors and model | Supply (uA) | CPU s | Accepted points a clock |
 |---|---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The CI run of b73bfaa ended with SIGNOFF OPEN for nitdsm and SIGNOFF PASS for in
 | model bench, CPU a corner | 480 to 575 s |
 | modulator_dc, each of four runs | cut at 15 minutes |
 
-The CI stays inside 45 minutes of wall time and 200 CPU minutes on this machine, but not inside the aims of 30 minutes and 120 CPU minutes, and a transistor run of modulator_dc is three times the 25 CPU minutes it may take. Both stand open in signoff/pending.
+A second clean-clone CI run, of commit 01e2bd1, which judges three more rows on the same comparator runs, also ended with exit status 0, but took 46 min 8 s of wall time and 10,944 CPU s (182 min), over the 45 minutes that the CI must stay under. Neither run meets the aims of 30 minutes and 120 CPU minutes, 182 CPU minutes would take over 90 minutes of wall time on a 2-core machine, and a transistor run of modulator_dc is over three times the 25 CPU minutes it may take. Both stand open in signoff/pending.
 
 ## Use
 
